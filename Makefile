@@ -2,6 +2,7 @@
 
 SHELL := /bin/bash
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 SEED ?= 1
 CORNERS := typ slow_cold fast_hot
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -10,10 +11,11 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/midcol_*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 RTL := rtl/midcol_seq.sv
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist cosim seq typ corners mc unit test clean
+.PHONY: all netlist cosim seq typ corners mc core pex png crossings unit test clean
 
-all: netlist cosim
+all: netlist cosim core
 
 netlist: $(NETLISTS)
 
@@ -51,6 +53,57 @@ mc: all
 	@echo "mismatch samples, draw $(SEED)"
 	@for corner in $(CORNERS); do signoff sim signoff/midcol.toml fpn --corner $$corner --samples 40 --seed $(SEED) || exit 1; done
 	@$(MAKE) --no-print-directory corners
+
+# Draw the column processor and check it with Magic's full rules
+core: build/netlist/midcol_colproc.spice
+	@mkdir -p build/layout
+	@echo "draw midcol_colproc"
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/midcol_colproc.tcl > build/layout/midcol_colproc.log 2>&1 \
+		|| { sed -n '/^drc errors/,$$p' build/layout/midcol_colproc.log; echo "core: drawing or DRC failed"; exit 1; }
+	@grep '^midcol_colproc:\|^drc errors' build/layout/midcol_colproc.log
+
+# Netlist the core's schematic with both of its leaf cells
+build/netlist/midcol_colproc.spice: build/netlist/midcol_sh.spice build/netlist/midcol_dds.spice spice/midcol_colproc.spice
+	@cat $^ > $@
+
+# Extract the core, run its own bench, then the chain benches on the extraction
+pex: core all
+	signoff extract signoff/colproc.toml midcol_colproc
+	@for corner in $(CORNERS); do signoff sim signoff/colproc.toml core --corner $$corner || exit 1; done
+	@for corner in $(CORNERS); do signoff sim signoff/midcol.toml read --corner $$corner || exit 1; done
+	signoff sim signoff/midcol.toml fpn --corner typ
+	signoff sim signoff/midcol.toml settle --corner slow_cold
+
+# Plot the core's layout
+png: core
+	@echo "plot midcol_colproc"
+	@$(PYTHON_EXE) layout/plot_layout.py build/layout/midcol_colproc.gds doc/midcol_colproc.png
+
+# Run the block benches and the read bench once at the corner crossings, and record them
+CROSSINGS := slow_cold_3v6,fast_hot_3v0,ss_rc_low,ff_rc_high
+CROSSING_FIGURES := \
+	levelshift:delay_rise_ns,delay_fall_ns,far_delay_ns,rise_ns,fall_ns \
+	column:settle_shs_ns,shs_error_mv \
+	colproc:a_sf,gain_col_to_bus,colproc_inl_pct,dark_out_mv \
+	colproc_switch:samp_r_max_kohm,crowbar_r_max_kohm,sel_r_max_kohm,mirror_vsd_min \
+	chargeamp_step:step_overshoot_pct,step_tau_ns \
+	loop:pm_deg,cm_pm_deg,ocm_error_mv \
+	startup:started,settle_us \
+	leak:dark_fa,node_ff,max_lines \
+	noise:input_uv \
+	read:ramp_ok,gain,inl_pct
+
+crossings: all
+	@mkdir -p build/crossings
+	@status=0; for entry in $(CROSSING_FIGURES); do \
+		bench=$${entry%%:*}; \
+		echo "crossings: $$bench"; \
+		signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j 4 --out build/crossings/$$bench \
+			> build/crossings/$$bench.log 2>&1 || { echo "crossings: $$bench missed a row or failed"; status=1; }; \
+	done; \
+	$(PYTHON) benches/crossings_table.py $(foreach entry,$(CROSSING_FIGURES),build/crossings/$(firstword $(subst :, ,$(entry))).log $(lastword $(subst :, ,$(entry)))) \
+		> build/crossings/table.md || exit 1; \
+	echo "crossings: table in build/crossings/table.md"; exit $$status
 
 # Test the project's own measurements
 unit:

@@ -5,6 +5,7 @@
 * Row lines across the array
 xrow_rst rst_b rst_far 0 midcol_rowline
 xrow_sel sel_b sel_far 0 midcol_rowline
+xrow_shut shut_b shut_far 0 midcol_rowline
 
 * Bus to the amplifier and its load
 xbus_s bus_s amp_s 0 midcol_busline

@@ -19,6 +19,7 @@ xseq clk rst_n hold
 + l_rst l_sel l_ld_en l_shs l_shr l_clamp l_bpgnd l_amp_rst l_cmfb_p1 l_cmfb_p2 l_sample
 + l_cs15 l_cs14 l_cs13 l_cs12 l_cs11 l_cs10 l_cs9 l_cs8 l_cs7 l_cs6 l_cs5 l_cs4 l_cs3 l_cs2 l_cs1 l_cs0
 + l_cb15 l_cb14 l_cb13 l_cb12 l_cb11 l_cb10 l_cb9 l_cb8 l_cb7 l_cb6 l_cb5 l_cb4 l_cb3 l_cb2 l_cb1 l_cb0
++ l_shutter
 + vdd_logic 0 midcol_sequencer
 
 * Drivers of the row, the sample-and-hold and the amplifier
@@ -32,6 +33,7 @@ xd_bpgnd l_bpgnd bpgnd bpgnd_b vdd_logic vdda 0 midcol_driver
 xd_amp l_amp_rst amp_rst amp_rst_b vdd_logic vdda 0 midcol_driver
 xd_p1 l_cmfb_p1 cmfb_p1 cmfb_p1_b vdd_logic vdda 0 midcol_driver
 xd_p2 l_cmfb_p2 cmfb_p2 cmfb_p2_b vdd_logic vdda 0 midcol_driver
+xd_shut l_shutter shutter shut_b vdd_logic vdda 0 midcol_driver
 
 * Sample strobe to the converter at the logic supply
 xd_sample l_sample 0 0 vdd_logic vdd_logic sample sky130_fd_sc_hd__buf_2

@@ -16,7 +16,7 @@ xd_cb0 l_cb0 cb0 cbb0 vdd_logic vdda 0 midcol_driver
 
 * One dark column and fifteen more as bus load
 ild vdda ibias_ld 1u
-x0 pd0 rst_far sel_far rst_off_b ld_en ibias_ld shs shr clamp bpgnd vclamp cs0 csb0 cb0 cbb0 ibias_sf bus_s bus_r vdda 0 midcol_column
+x0 pd0 rst_far sel_far rst_off_b shut_far ld_en ibias_ld shs shr clamp bpgnd vclamp cs0 csb0 cb0 cbb0 ibias_sf bus_s bus_r vdda 0 midcol_column
 xidle bus_s bus_r ibias_sf vdda 0 midcol_idle_columns count=15
 
 .control

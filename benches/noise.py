@@ -21,7 +21,6 @@ SAMPLE_SPACING_S = 1.29e-6
 RELEASE_CUT_HZ = 1e6
 
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
-RUN_SECONDS = 300
 
 LOG_FAULTS = ("Error", "error:", "checkvalid", "aborted", "Too many iterations",
               "singular", "Timestep too small", "stepping failed")
@@ -351,10 +350,11 @@ def run_deck(template, folder, name, replacements, outputs):
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
     started = time.monotonic()
+    # Leave the run's bound to signoff's own limit, so that a slow machine is no failure
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log.open("w"),
-                                stderr=subprocess.STDOUT, timeout=RUN_SECONDS)
-    except (OSError, subprocess.TimeoutExpired) as error:
+                                stderr=subprocess.STDOUT)
+    except OSError as error:
         raise NoiseError(f"{name}: ngspice did not finish: {error}")
     text = log.read_text()
     if result.returncode != 0:

@@ -51,7 +51,7 @@ xd_cb15 l_cb15 cb15 cbb15 vdd_logic vdda 0 midcol_driver
 * The whole channel, every pixel at half scale
 ild vdda ibias_ld 16u
 xchannel pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
-+ rst_b sel_b rst_off_b ld_en ibias_ld shs shr clamp bpgnd vclamp
++ rst_b sel_b rst_off_b shut_b ld_en ibias_ld shs shr clamp bpgnd vclamp
 + cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cs10 cs11 cs12 cs13 cs14 cs15
 + csb0 csb1 csb2 csb3 csb4 csb5 csb6 csb7 csb8 csb9 csb10 csb11 csb12 csb13 csb14 csb15
 + cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7 cb8 cb9 cb10 cb11 cb12 cb13 cb14 cb15

@@ -35,9 +35,9 @@ xd_cb2 l_cb2 cb2 cbb2 vdd_logic vdda 0 midcol_driver
 
 * A dark column, then two full-scale columns, and thirteen more as bus load
 ild vdda ibias_ld 3u
-x0 pd0 rst_far sel_far rst_off_b ld_en ibias_ld shs shr clamp bpgnd vclamp cs0 csb0 cb0 cbb0 ibias_sf bus_s bus_r vdda 0 midcol_column
-x1 pd1 rst_far sel_far rst_off_b ld_en ibias_ld shs shr clamp bpgnd vclamp cs1 csb1 cb1 cbb1 ibias_sf bus_s bus_r vdda 0 midcol_column
-x2 pd2 rst_far sel_far rst_off_b ld_en ibias_ld shs shr clamp bpgnd vclamp cs2 csb2 cb2 cbb2 ibias_sf bus_s bus_r vdda 0 midcol_column
+x0 pd0 rst_far sel_far rst_off_b shut_far ld_en ibias_ld shs shr clamp bpgnd vclamp cs0 csb0 cb0 cbb0 ibias_sf bus_s bus_r vdda 0 midcol_column
+x1 pd1 rst_far sel_far rst_off_b shut_far ld_en ibias_ld shs shr clamp bpgnd vclamp cs1 csb1 cb1 cbb1 ibias_sf bus_s bus_r vdda 0 midcol_column
+x2 pd2 rst_far sel_far rst_off_b shut_far ld_en ibias_ld shs shr clamp bpgnd vclamp cs2 csb2 cb2 cbb2 ibias_sf bus_s bus_r vdda 0 midcol_column
 xidle bus_s bus_r ibias_sf vdda 0 midcol_idle_columns count=13
 
 * Expose columns 1 and 2 to a full-scale pixel-node step in every line. Each

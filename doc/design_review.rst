@@ -167,3 +167,125 @@ Departures from the plan
   (doc/notes/dds_follower_idle_source.md).
 * The amplifier's reset is released at slot clock 9 and the crowbar closes
   at clock 10, not 6 and 7 (S1).
+
+Third round
+-----------
+
+A reviewer read the landed first cut against the specification, hunting
+faults in ordinary operation, at the limits, and in what the benches
+measure. Two of its cases were run on the schematic: the photodiode's
+leakage against temperature and an overexposed column beside dark ones.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - The photodiode leaks about 14 pA at 85 C, 0.86 V/ms on its 16 fF
+       node, so a pixel that integrates for the whole 3.07 ms frame is
+       full in the dark. No chain bench saw it, because each samples its
+       pixel a few microseconds after a reset.
+     - serious
+     - R11_FIX
+     - R11_TEST
+   * - R12
+     - A fully discharged pixel put hold_s at -0.74 V at slow_cold after
+       bpgnd, forward-biasing the switch junctions on it.
+     - serious
+     - R12_FIX
+     - R12_TEST
+   * - R13
+     - The fpn, inl and settling rows were judged only on the schematic,
+       and the core's own configuration had no row.
+     - serious
+     - R13_FIX
+     - R13_TEST
+   * - R14
+     - The idle columns on the bus had no followers, so their trickle
+       current pumped each idle follower source to VDDA.
+     - minor
+     - The idle-column stand-in in spice/midcol_channel.spice now holds
+       both followers, with their gates at a dark hold level 1.8 V below
+       VDDA, so each idle source sits one |Vgs| above it as in the array.
+     - tests/test_idle_columns.py compares every device of the stand-in,
+       followers included, with midcol_dds.
+   * - R15
+     - hold and the release of rst_n reach the sequencer's counters
+       unsynchronised, so a metastable hold edge can split the line and
+       slot counters.
+     - minor
+     - Open. The synchronisers and the derived slot step come with the
+       sequencer's reset test and flow.
+     - Open; listed in signoff/pending under the sequencer's reset row.
+   * - R16
+     - Above about 9.5 nA of photocurrent the reset sample itself falls by
+       more than half a volt, so a very bright pixel reads below full
+       scale.
+     - minor
+     - R16_FIX
+     - R16_TEST
+   * - R17
+     - CI took 41 minutes, above its 30-minute aim.
+     - minor
+     - R17_FIX
+     - CI wall time, recorded in README.md.
+   * - R18
+     - make seq stops at the Icarus bench and never runs the sequencer
+       through d_cosim against the transistors.
+     - minor
+     - Open. make seq gains the d_cosim run with the sequencer's reset test.
+     - Open; listed in signoff/pending.
+
+Fourth round
+------------
+
+A reviewer read the fixes that R11 to R13 bring (the shutter, the column
+clip and the extracted core in every chain bench) and the CI budget, with
+hand estimates from the kit's model cards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A clip has a window of about 0.17 V between the hold bound and the
+       full-scale column. A knee set by one threshold moves 0.29 V over the
+       corners, and one that tracks VDDA moves 0.6 V from 3.0 to 3.6 V.
+     - serious
+     - C1_FIX
+     - C1_TEST
+   * - C2
+     - A star keeps shining through the reset sample, so the reset sample
+       droops and a star two times over full scale at two lines reads below
+       full scale.
+     - serious
+     - C2_FIX
+     - C2_TEST
+   * - C3
+     - CI cannot reach 30 minutes with every row at full count.
+     - minor
+     - Every row stays in CI at full count, and the real wall time is
+       recorded.
+     - CI wall time, recorded in README.md.
+   * - C4
+     - The shutter reset kicks the column by 10 to 20 fC when it fires
+       within about 0.3 us of the closing of SHS or SHR.
+     - minor
+     - C4_FIX
+     - C4_TEST
+   * - C5
+     - The dark budget used typical capacitance, while at ff the node is
+       about 13.6 fF with the same leakage.
+     - minor
+     - C5_FIX
+     - C5_TEST

@@ -6,24 +6,27 @@ module midcol_seq #(
   parameter int START_TICKS = 200,
   parameter int LINE_TICKS  = 600,
   parameter int SLOTS       = 16,
-  parameter int SLOT_TICKS  = 20
+  parameter int SLOT_TICKS  = 20,
+  parameter int ROW_BITS    = 9
 ) (
-  input  logic             clk,
-  input  logic             rst_n,
-  input  logic             hold,
-  output logic             rst,
-  output logic             sel,
-  output logic             ld_en,
-  output logic             shs,
-  output logic             shr,
-  output logic             clamp,
-  output logic             bpgnd,
-  output logic [SLOTS-1:0] col_sel,
-  output logic [SLOTS-1:0] crowbar,
-  output logic             amp_rst,
-  output logic             cmfb_p1,
-  output logic             cmfb_p2,
-  output logic             sample
+  input  logic                clk,
+  input  logic                rst_n,
+  input  logic                hold,
+  input  logic [ROW_BITS-1:0] shutter_lines,
+  output logic                rst,
+  output logic                sel,
+  output logic                ld_en,
+  output logic                shs,
+  output logic                shr,
+  output logic                clamp,
+  output logic                bpgnd,
+  output logic [SLOTS-1:0]    col_sel,
+  output logic [SLOTS-1:0]    crowbar,
+  output logic                amp_rst,
+  output logic                cmfb_p1,
+  output logic                cmfb_p2,
+  output logic                sample,
+  output logic                shutter
 );
 
   // Line phases, in clocks from the line start
@@ -31,6 +34,8 @@ module midcol_seq #(
   localparam int SHS_OFF    = 120;
   localparam int RST_ON     = 121;
   localparam int RST_OFF    = 151;
+  localparam int SHUTTER_ON = RST_ON;
+  localparam int SHUTTER_OFF = RST_OFF;
   localparam int SHR_ON     = 152;
   localparam int SHR_OFF    = 249;
   localparam int ROW_OFF    = 250;
@@ -63,9 +68,12 @@ module midcol_seq #(
   logic                 in_slots;
   logic [SLOT_BITS-1:0] slot;
   logic [STEP_BITS-1:0] step;
+  logic                 armed;
 
   // Advance the counters unless held. The step counter runs in 20-clock
   // steps from reset on, so the slots and the CMFB refresh share it.
+  // shutter_lines is taken once a line, as the line starts, so that a change
+  // never cuts a strobe short. Zero turns the shutter off.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       starting <= 1'b1;
@@ -73,6 +81,7 @@ module midcol_seq #(
       in_slots <= 1'b0;
       slot     <= '0;
       step     <= '0;
+      armed    <= 1'b0;
     end else if (!hold) begin
       if (step == STEP_BITS'(SLOT_TICKS - 1)) step <= '0;
       else step <= step + 1'b1;
@@ -81,12 +90,17 @@ module midcol_seq #(
         if (tick == TICK_BITS'(START_TICKS - 1)) begin
           starting <= 1'b0;
           tick     <= '0;
+          armed    <= (shutter_lines != '0);
         end else begin
           tick <= tick + 1'b1;
         end
       end else begin
-        if (tick == TICK_BITS'(LINE_TICKS - 1)) tick <= '0;
-        else tick <= tick + 1'b1;
+        if (tick == TICK_BITS'(LINE_TICKS - 1)) begin
+          tick  <= '0;
+          armed <= (shutter_lines != '0);
+        end else begin
+          tick <= tick + 1'b1;
+        end
 
         if (tick == TICK_BITS'(SLOTS_ON - 1)) begin
           in_slots <= 1'b1;
@@ -102,7 +116,7 @@ module midcol_seq #(
   // Decode the outputs of the present clock
   logic             rst_d, sel_d, shs_d, shr_d, clamp_d, bpgnd_d;
   logic [SLOTS-1:0] col_sel_d, crowbar_d;
-  logic             amp_rst_d, p1_d, p2_d, sample_d;
+  logic             amp_rst_d, p1_d, p2_d, sample_d, shutter_d;
 
   always_comb begin
     rst_d     = 1'b0;
@@ -115,6 +129,7 @@ module midcol_seq #(
     crowbar_d = '0;
     amp_rst_d = 1'b1;
     sample_d  = 1'b0;
+    shutter_d = 1'b0;
 
     // Refresh the CMFB once a step
     p1_d = (step >= STEP_BITS'(P1_ON)) && (step < STEP_BITS'(P1_OFF));
@@ -132,6 +147,11 @@ module midcol_seq #(
       rst_d   = (tick >= TICK_BITS'(RST_ON)) && (tick < TICK_BITS'(RST_OFF));
       shr_d   = (tick >= TICK_BITS'(SHR_ON)) && (tick < TICK_BITS'(SHR_OFF));
       bpgnd_d = (tick >= TICK_BITS'(BPGND_ON)) && (tick < TICK_BITS'(BPGND_OFF));
+
+      // Reset the shutter row under the read row's own reset, while the
+      // column follows a pixel held at VDDA and no sample is open
+      shutter_d = armed
+                  && (tick >= TICK_BITS'(SHUTTER_ON)) && (tick < TICK_BITS'(SHUTTER_OFF));
 
       if (in_slots) begin
         col_sel_d = SLOTS'(step >= STEP_BITS'(SEL_ON)) << slot;
@@ -158,6 +178,7 @@ module midcol_seq #(
       cmfb_p1 <= 1'b0;
       cmfb_p2 <= 1'b0;
       sample  <= 1'b0;
+      shutter <= 1'b0;
     end else begin
       rst     <= rst_d;
       sel     <= sel_d;
@@ -172,6 +193,7 @@ module midcol_seq #(
       cmfb_p1 <= p1_d;
       cmfb_p2 <= p2_d;
       sample  <= sample_d;
+      shutter <= shutter_d;
     end
   end
 

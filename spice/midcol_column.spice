@@ -1,6 +1,6 @@
 * midcol column
 
-.subckt midcol_column pd rst_b sel_b rst_off_b ld_en ibias_ld shs shr clamp bpgnd vclamp col_sel col_sel_b
+.subckt midcol_column pd rst_b sel_b rst_off_b shut_b ld_en ibias_ld shs shr clamp bpgnd vclamp col_sel col_sel_b
 + crowbar crowbar_b ibias_sf bus_s bus_r vdda vss
 
 * Estimate the column line. It is met2, 7.68 mm long and 0.32 um wide, so 3.0 kOhm at the typical
@@ -12,6 +12,9 @@
 
 * Place the selected row at the far end
 xpixel pd rst_b sel_b col_top vdda vss midcol_pixel
+
+* Place one waiting row, unselected, whose reset is the shutter strobe
+xwait pd_wait shut_b vdda line4 vdda vss midcol_pixel
 
 * Build the line in eight sections
 rline1 col_top line1 {section_r}
@@ -32,7 +35,7 @@ cline6 line6 vss {section_c}
 cline7 line7 vss {section_c}
 cline8 col vss {section_c/2}
 
-* Lump the 511 unselected rows at the middle of the line, sized as in midcol_pixel. Their
+* Lump the other 510 unselected rows at the middle of the line, sized as in midcol_pixel. Their
 * followers' channels are on and their drains float, so the column also sees each drain junction
 * and each gate in series with its floating pixel node, about 8 pF in all with the line.
 * The reset devices and photodiodes are kept so that this node moves with the column as in the
@@ -41,19 +44,22 @@ cline8 col vss {section_c/2}
 XMSF_OFF drain_off pd_off line4 vss sky130_fd_pr__nfet_05v0_nvt L=0.9 W=7.2 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=511 m=511
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=510 m=510
 XMSEL_OFF drain_off vdda vdda vdda sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=511 m=511
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=510 m=510
 XMRST_OFF pd_off rst_off_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=0.42 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=511 m=511
-XDPD_OFF vss pd_off sky130_fd_pr__diode_pw2nd_05v5 area={511*16.81} perim={511*16.4}
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=510 m=510
+XDPD_OFF vss pd_off sky130_fd_pr__diode_pw2nd_05v5 area={510*16.81} perim={510*16.4}
 
 * Load and process the column at its bottom
 xload col ld_en ibias_ld vdda vss midcol_colload
+
+* Clip the column above vclamp, and hold it near its reset level during SHR
+xclip col vclamp shr rst_b ibias_ld vdda vss midcol_clip
 xproc col shs shr clamp bpgnd vclamp col_sel col_sel_b crowbar crowbar_b ibias_sf bus_s bus_r vdda vss
 + midcol_colproc
 

@@ -5,7 +5,7 @@
 module midcol_seq_tb;
 
   localparam int SLOTS = 16;
-  localparam int LINES = 4;
+  localparam int LINES = 5;
 
   // Line and slot timing in 10 ns clocks
   localparam int START = 200;
@@ -13,19 +13,25 @@ module midcol_seq_tb;
   localparam int SLOT0 = 260;
   localparam int SLOT  = 20;
 
+  // Shutter strobe and the clear time it must leave before a sample closes
+  localparam int SHUTTER_ON    = 121;
+  localparam int SHUTTER_OFF   = 151;
+  localparam int SHUTTER_CLEAR = 30;
+
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic hold = 1'b0;
+  logic [8:0] shutter_lines = 9'd33;
 
   logic rst, sel, ld_en, shs, shr, clamp, bpgnd;
   logic [SLOTS-1:0] col_sel, crowbar;
-  logic amp_rst, cmfb_p1, cmfb_p2, sample;
+  logic amp_rst, cmfb_p1, cmfb_p2, sample, shutter;
 
   midcol_seq dut (
-    .clk, .rst_n, .hold,
+    .clk, .rst_n, .hold, .shutter_lines,
     .rst, .sel, .ld_en, .shs, .shr, .clamp, .bpgnd,
     .col_sel, .crowbar,
-    .amp_rst, .cmfb_p1, .cmfb_p2, .sample
+    .amp_rst, .cmfb_p1, .cmfb_p2, .sample, .shutter
   );
 
   always #5 clk = ~clk;
@@ -43,8 +49,11 @@ module midcol_seq_tb;
   typedef struct packed {
     logic rst, sel, ld_en, shs, shr, clamp, bpgnd;
     logic [SLOTS-1:0] col_sel, crowbar;
-    logic amp_rst, cmfb_p1, cmfb_p2, sample;
+    logic amp_rst, cmfb_p1, cmfb_p2, sample, shutter;
   } outputs_t;
+
+  // Whether the line under way strobes the shutter, from shutter_lines at its start
+  logic armed = 1'b0;
 
   function automatic outputs_t expected(input int e);
     outputs_t o;
@@ -64,6 +73,7 @@ module midcol_seq_tb;
       o.shs   = (t >= 20 && t < 120);
       o.rst   = (t >= 121 && t < 151);
       o.shr   = (t >= 152 && t < 249);
+      o.shutter = armed && (t >= SHUTTER_ON && t < SHUTTER_OFF);
       o.bpgnd = (t >= 252 && t < SLOT0 + SLOTS * SLOT + 5);
     end
     if (e >= START && t >= SLOT0 && t < SLOT0 + SLOTS * SLOT) begin
@@ -87,6 +97,7 @@ module midcol_seq_tb;
     o.rst = rst; o.sel = sel; o.ld_en = ld_en; o.shs = shs; o.shr = shr;
     o.clamp = clamp; o.bpgnd = bpgnd; o.col_sel = col_sel; o.crowbar = crowbar;
     o.amp_rst = amp_rst; o.cmfb_p1 = cmfb_p1; o.cmfb_p2 = cmfb_p2; o.sample = sample;
+    o.shutter = shutter;
     return o;
   endfunction
 
@@ -108,6 +119,12 @@ module midcol_seq_tb;
   int sel_fall_clock = -1;
   int shr_fall_clock = -1;
   int slot_order = 0;
+  int shutter_edge_clock = -1000;
+  int shutter_length = 0;
+  int shutter_strobes = 0;
+  int shutter_lines_armed = 0;
+  int shutter_lines_off = 0;
+  int line_strobes = 0;
 
   always @(posedge clk) begin
     #1;
@@ -126,6 +143,19 @@ module midcol_seq_tb;
 
     if (running) begin
       outputs_t now, want;
+
+      // Count the strobes of the line just ended, then take shutter_lines
+      if (eff >= START && (eff - START) % LINE == 0 && !was_held) begin
+        if (eff > START) begin
+          if (line_strobes != int'(armed))
+            fail($sformatf("%0d shutter strobes in a line armed %0d", line_strobes, armed));
+          if (armed) shutter_lines_armed++;
+          else shutter_lines_off++;
+        end
+        line_strobes = 0;
+        armed = (shutter_lines != '0);
+      end
+
       now  = observed();
       want = expected(eff);
 
@@ -156,12 +186,32 @@ module midcol_seq_tb;
       if (rst && shr) fail("SHR during the row reset");
       if (ld_en !== sel) fail("ld_en differs from sel");
 
+      // Check the shutter sits inside the read row's reset, clear of both samples
+      if (shutter && !rst) fail("shutter outside the row reset");
+      if (shutter && (shs || shr)) fail("shutter during a sample");
+      if (shutter != previous.shutter) shutter_edge_clock = eff;
+      if ((!shs && previous.shs) || (!shr && previous.shr)) begin
+        if (eff - shutter_edge_clock < SHUTTER_CLEAR)
+          fail($sformatf("sample closed %0d clocks after a shutter edge", eff - shutter_edge_clock));
+      end
+
+      // Check each strobe is as long as the row reset
+      if (shutter && !was_held) shutter_length++;
+      if (!shutter && previous.shutter) begin
+        if (shutter_length != SHUTTER_OFF - SHUTTER_ON)
+          fail($sformatf("shutter strobe of %0d clocks", shutter_length));
+        shutter_strobes++;
+        line_strobes++;
+        shutter_length = 0;
+      end
+
       // Count the start sequence
       if (eff < START) begin
         if (rst && !previous.rst) rst_pulses_in_start++;
         if (cmfb_p1 && !previous.cmfb_p1) p1_pulses_in_start++;
         if (!amp_rst) fail("amplifier released during the start");
         if (shs || shr || clamp || col_sel != '0) fail("sample or column active during the start");
+        if (shutter) fail("shutter during the start");
         if (rst && !sel) fail("start reset of an unselected row");
       end
 
@@ -209,13 +259,39 @@ module midcol_seq_tb;
     $display("held line %0d slot %0d step %0d for %0d clocks", line, slot, step, length);
   endtask
 
+  // Hold a line at a given clock, for a number of clocks
+  task automatic hold_in_line(input int line, input int tick, input int length);
+    wait (eff == START + line * LINE + tick - 1);
+    @(negedge clk) hold = 1'b1;
+    repeat (length) @(negedge clk);
+    hold = 1'b0;
+    $display("held line %0d clock %0d for %0d clocks", line, tick, length);
+  endtask
+
+  // Change shutter_lines at a given clock of a line
+  task automatic set_shutter(input int line, input int tick, input int lines);
+    wait (eff == START + line * LINE + tick);
+    @(negedge clk) shutter_lines = 9'(lines);
+    $display("shutter_lines = %0d in line %0d clock %0d", lines, line, tick);
+  endtask
+
   initial begin
     $display("midcol_seq_tb: reset");
     repeat (5) @(negedge clk);
     rst_n = 1'b1;
     $display("midcol_seq_tb: start and %0d lines", LINES);
 
-    // Hold once in reset and once in transfer
+    // Change the shutter inside a strobe, off and on again
+    fork
+      begin
+        set_shutter(1, 140, 511);
+        set_shutter(2, 130, 0);
+        set_shutter(3, 300, 1);
+      end
+    join_none
+
+    // Hold once in a shutter strobe, once in reset and once in transfer
+    hold_in_line(1, 135, 40);
     hold_at(1, 5, 3, 50);
     hold_at(2, 9, 15, 100);
 
@@ -225,9 +301,13 @@ module midcol_seq_tb;
     if (rst_pulses_in_start != 1) fail($sformatf("%0d row resets in the start", rst_pulses_in_start));
     if (p1_pulses_in_start != START / SLOT) fail($sformatf("%0d CMFB refreshes in the start", p1_pulses_in_start));
     if (lines_done < LINES - 1) fail($sformatf("only %0d whole lines", lines_done));
+    if (shutter_lines_armed != 4 || shutter_lines_off != 1)
+      fail($sformatf("%0d lines with a shutter strobe and %0d without, want 4 and 1",
+                     shutter_lines_armed, shutter_lines_off));
     if (table_misses > 0) $display("%0d clocks differ from the tables", table_misses);
 
     $display("lines = %0d", lines_done);
+    $display("shutter strobes = %0d", shutter_strobes);
     $display("failures = %0d", failures);
     $finish;
   end

@@ -33,7 +33,7 @@ class IdleColumnsTest(unittest.TestCase):
             stand_in = devices(handle.read(), "midcol_idle_columns")
         with open(DDS) as handle:
             cell = devices(handle.read(), "midcol_dds")
-        self.assertEqual(len(stand_in), 11)
+        self.assertEqual(len(stand_in), 13)
         for name, size in stand_in.items():
             print(f"idle columns: {name} {size}")
             self.assertIn(name, cell)

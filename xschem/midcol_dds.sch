@@ -183,15 +183,7 @@ C {devices/lab_pin.sym} 470 -170 2 0 {name=l42 sig_type=std_logic lab=bus_s}
 C {devices/lab_pin.sym} 470 -200 2 0 {name=l43 sig_type=std_logic lab=vdda}
 T {W=40 L=0.5 nf=2: with the NMOS, under 0.9 kOhm over
 the bus range at slow_cold, the shared drain is on the bus} 520 -225 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 250 0 0 {name=Cwell_s
-m=1
-value=40f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 220 2 0 {name=l44 sig_type=std_logic lab=src_s}
-C {devices/lab_pin.sym} 0 280 2 0 {name=l45 sig_type=std_logic lab=vss}
-T {estimate: follower n-well to substrate, 26 x 4 um
-at 0.09 fF/um2 and 0.58 fF/um, absent from the model} 70 225 0 0 0.2 0.2 {}
+T {follower n-well to substrate: from the extracted layout} 70 225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 450 0 0 0 {name=MNsel_s
 W=8
 L=0.5
@@ -293,15 +285,7 @@ C {devices/lab_pin.sym} 1870 -170 2 0 {name=l64 sig_type=std_logic lab=bus_r}
 C {devices/lab_pin.sym} 1870 -200 2 0 {name=l65 sig_type=std_logic lab=vdda}
 T {W=40 L=0.5 nf=2: with the NMOS, under 0.9 kOhm over
 the bus range at slow_cold, the shared drain is on the bus} 1920 -225 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1400 250 0 0 {name=Cwell_r
-m=1
-value=40f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1400 220 2 0 {name=l66 sig_type=std_logic lab=src_r}
-C {devices/lab_pin.sym} 1400 280 2 0 {name=l67 sig_type=std_logic lab=vss}
-T {estimate: follower n-well to substrate, 26 x 4 um
-at 0.09 fF/um2 and 0.58 fF/um, absent from the model} 1470 225 0 0 0.2 0.2 {}
+T {follower n-well to substrate: from the extracted layout} 1470 225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1850 0 0 0 {name=MNsel_r
 W=8
 L=0.5

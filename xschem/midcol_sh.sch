@@ -31,15 +31,7 @@ C {devices/lab_pin.sym} 450 -680 2 0 {name=l13 sig_type=std_logic lab=hold_s}
 C {devices/lab_pin.sym} 450 -620 2 0 {name=l14 sig_type=std_logic lab=bot_s}
 T {second unit, 2.0 pF in all:
 kT/C of 50 uV at 85 C} 520 -675 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 -650 0 0 {name=Cbp_s
-m=1
-value=30f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 900 -680 2 0 {name=l15 sig_type=std_logic lab=bot_s}
-C {devices/lab_pin.sym} 900 -620 2 0 {name=l16 sig_type=std_logic lab=vss}
-T {estimate: 1.5% of 2 pF bottom-plate
-parasitic, absent from the MIM model} 970 -675 0 0 0.2 0.2 {}
+T {bottom-plate parasitic: from the extracted layout} 970 -675 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -350 0 0 {name=MNsamp_s
 W=2
 L=0.5
@@ -170,15 +162,7 @@ C {devices/lab_pin.sym} 1850 -680 2 0 {name=l43 sig_type=std_logic lab=hold_r}
 C {devices/lab_pin.sym} 1850 -620 2 0 {name=l44 sig_type=std_logic lab=bot_r}
 T {second unit, 2.0 pF in all:
 kT/C of 50 uV at 85 C} 1920 -675 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2300 -650 0 0 {name=Cbp_r
-m=1
-value=30f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2300 -680 2 0 {name=l45 sig_type=std_logic lab=bot_r}
-C {devices/lab_pin.sym} 2300 -620 2 0 {name=l46 sig_type=std_logic lab=vss}
-T {estimate: 1.5% of 2 pF bottom-plate
-parasitic, absent from the MIM model} 2370 -675 0 0 0.2 0.2 {}
+T {bottom-plate parasitic: from the extracted layout} 2370 -675 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 -350 0 0 {name=MNsamp_r
 W=2
 L=0.5

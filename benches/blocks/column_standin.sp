@@ -99,7 +99,7 @@ iphoto pd 0 pwl(
 + {30.99u+stretch} 0  {31u+stretch} {qfull*0.8*light/3.1m}  {31.29u+stretch} {qfull*0.8*light/3.1m}  {31.3u+stretch} 0)
 
 * Place the column
-xcolumn pd rst_b sel_b rst_b ld_en ibias_ld shs shr clamp bpgnd vclamp col_sel col_sel_b crowbar crowbar_b
+xcolumn pd rst_b sel_b rst_b rst_b ld_en ibias_ld shs shr clamp bpgnd vclamp col_sel col_sel_b crowbar crowbar_b
 + ibias_sf bus_s bus_r vdda_column 0 midcol_column
 
 * Add a load probe, swept on its own for the compliance

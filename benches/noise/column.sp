@@ -22,6 +22,7 @@ rrst_off rst_off_src rst_off_b 50 noisy=0
 
 * unselected rows start from the reset level
 rpd_off rst_off_src xcol.pd_off 1g noisy=0
+rpd_wait rst_off_src xcol.pd_wait 1g noisy=0
 
 * column load and the fifteen references that share its bias line
 ild vdda ibias_ld 16u
@@ -63,7 +64,7 @@ isf ibias_sf 0 2.5u
 rbus_s bus_s 0 1g noisy=0
 rbus_r bus_r 0 1g noisy=0
 
-xcol pd rst_b sel_b rst_off_b ld_en ibias_ld shs shr clamp bpgnd vclamp col_sel col_sel_b crowbar crowbar_b
+xcol pd rst_b sel_b rst_off_b rst_off_b ld_en ibias_ld shs shr clamp bpgnd vclamp col_sel col_sel_b crowbar crowbar_b
 + ibias_sf bus_s bus_r vdda 0 midcol_column
 
 .control

@@ -82,8 +82,8 @@ vprobe_s xamp.gate_s xamp.in_s dc 0 ac 0
 rprobe_cb xproc.hold_r xproc.hold_s {probe_ohms}
 rprobe_gr xproc.xsh.bot_r 0 {probe_ohms}
 rprobe_gs xproc.xsh.bot_s 0 {probe_ohms}
-rprobe_sr xproc.xdds.src_r xproc.dds_bus_r {probe_ohms}
-rprobe_ss xproc.xdds.src_s xproc.dds_bus_s {probe_ohms}
+rprobe_sr xproc.xdds.src_r bus_r {probe_ohms}
+rprobe_ss xproc.xdds.src_s bus_s {probe_ohms}
 rprobe_xp out_p xamp.fb_p {probe_ohms}
 rprobe_xn out_n xamp.fb_n {probe_ohms}
 rprobe_fp xamp.fb_p xamp.vref {probe_ohms}

@@ -1,13 +1,13 @@
 # midcol
 
-midcol is one column readout channel for the image sensor of a telescope guider, on SKY130. Sixteen columns of 3T photodiode pixels share one fully differential charge amplifier. Each column reads its pixel through a p-type source-follower delta double sampling (DDS) stage: the reset and signal samples are shorted through the same pair of followers by a crowbar switch, so the followers' threshold spread cancels and no trim is needed. A SystemVerilog sequencer at 1.8 V runs every switch through level-shifting gate drivers at the analog supply (3.0 to 3.6 V).
+midcol is one column readout channel for the image sensor of a telescope guider, on SKY130. Sixteen columns of 3T photodiode pixels share one fully differential charge amplifier. Each column reads its pixel through a p-type source-follower delta double sampling (DDS) stage: the reset and signal samples are shorted through the same pair of followers by a crowbar switch, so the followers' threshold spread cancels and no trim is needed. A SystemVerilog sequencer at 1.8 V runs every switch through level-shifting gate drivers at the analog supply (3.0 to 3.6 V). The column processor (the sample-and-hold and the DDS stage with their switches) is drawn in Magic at the 15 um column pitch, and every chain bench simulates its extracted netlist.
 
 ```
  pixel row, 512 rows            x16 columns                                 one per channel
  +--------+  col   +---------+  +-------------------------+  bus_s/bus_r  +-----------------+
  | pixel  |--------| colload |--| sh: C_S, C_R on MIM     |===============| chargeamp       |== out_p/out_n
- | 3T     | 7.7 mm +---------+  | dds: 2 PMOS followers,  |    240 um     | C_in, C_f,      |   2 pF each
- +--------+                     | crowbar, column select  |               | SC CMFB         |
+ | 3T     | 7.7 mm | clip    |  | dds: 2 PMOS followers,  |    240 um     | C_in, C_f,      |   2 pF each
+ +--------+        +---------+  | crowbar, column select  |               | SC CMFB         |
       ^ rst_b, sel_b   ^ ld_en  +-------------------------+               +-----------------+
       +-----------------+--------------- levelshift (1.8 V to VDDA) <--- midcol_seq (100 MHz)
 ```
@@ -34,27 +34,31 @@ Every row of the specification that is built is met on the schematic. The stretc
 
 ## Running
 
-You need the sign-off command `signoff`, which is installed on the machine and is the project's sign-off. It judges what the project has built, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. You also need ngspice with XSPICE and d_cosim, xschem, Icarus Verilog, Python 3 and the SKY130 kit under `$PDK_ROOT`.
+You need the sign-off command `signoff`, which is installed on the machine and is the project's sign-off. It judges what the project has built, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. You also need ngspice with XSPICE and d_cosim, xschem, Magic, Icarus Verilog, Python 3 and the SKY130 kit under `$PDK_ROOT`.
 
-To read the ramp at the typical corner (about 10 minutes):
+To draw the core and read the ramp at the typical corner (about 15 minutes):
 
     make typ
 
-To build everything from source, run the project's own tests and sign off the whole configuration:
+To build everything from source, run the project's own tests and sign off both configurations:
 
     make test
 
-`make test` is what CI runs (.ci/run). Its last run on a clean clone took 37 minutes of wall time on 8 cores, above the 30 minutes that CI aims at: signoff starts the settle and power benches (about 18 and 12 minutes each) only after the 120 mismatch samples of the fpn bench, so they form the tail.
+`make test` is what CI runs (.ci/run). CI_TIME_SENTENCE
 
 | Target | What it does |
 |---|---|
 | `make netlist` | netlists every xschem leaf cell into build/netlist/ |
 | `make cosim` | compiles the sequencer for d_cosim |
+| `make core` | draws midcol_colproc with layout/midcol_colproc.tcl into build/layout/ and runs Magic's DRC |
+| `make pex` | extracts the core, runs its own bench, then the read, fpn and settle benches on the extraction |
+| `make png` | plots the core's layout into doc/midcol_colproc.png |
 | `make seq` | runs the sequencer's self-checking testbench in Icarus |
 | `make typ` | reads the dark-to-saturation ramp at typ |
 | `make corners` | reads the ramp at every corner |
 | `make mc SEED=1` | runs the dark read over 40 mismatch samples at every corner, then the ramp at every corner |
-| `make unit` | tests the project's own measurement scripts |
+| `make crossings` | runs the block benches and the read bench once at the corner crossings and writes doc/crossings.md |
+| `make unit` | tests the project's own measurement and table scripts |
 | `make test` | all of the above that CI needs, then `signoff run` on each configuration in signoff/ |
 
 ## Blocks
@@ -63,35 +67,59 @@ To build everything from source, run the project's own tests and sign off the wh
 |---|---|---|
 | midcol_pixel | xschem | pd rst_b sel_b col vdda vss |
 | midcol_colload | xschem | col ld_en ibias vdda vss |
+| midcol_clip | xschem | col vclamp shr rst_b ibias vdda vss |
 | midcol_sh | xschem | col shs shr clamp bpgnd vclamp hold_s hold_r vdda vss |
 | midcol_dds | xschem | hold_s hold_r col_sel col_sel_b crowbar crowbar_b ibias_sf bus_s bus_r vdda vss |
 | midcol_chargeamp | xschem | bus_s bus_r amp_rst amp_rst_b cmfb_p1 cmfb_p2 ibias out_p out_n vdda vss |
 | midcol_levelshift | xschem | in out out_b vdd_logic vdda vss |
-| midcol_colproc | spice/midcol_colproc.spice | col shs shr clamp bpgnd vclamp col_sel col_sel_b crowbar crowbar_b ibias_sf bus_s bus_r vdda vss |
-| midcol_column | spice/midcol_column.spice | pd rst_b sel_b rst_off_b ld_en ibias_ld shs shr clamp bpgnd vclamp col_sel col_sel_b crowbar crowbar_b ibias_sf bus_s bus_r vdda vss |
+| midcol_colproc | spice/midcol_colproc.spice, drawn by layout/midcol_colproc.tcl | col shs shr clamp bpgnd vclamp col_sel col_sel_b crowbar crowbar_b ibias_sf bus_s bus_r vdda vss |
+| midcol_column | spice/midcol_column.spice | pd rst_b sel_b rst_off_b shut_b ld_en ibias_ld shs shr clamp bpgnd vclamp col_sel col_sel_b crowbar crowbar_b ibias_sf bus_s bus_r vdda vss |
 | midcol_channel | spice/midcol_channel.spice | sixteen columns, the bus and the amplifier |
-| midcol_seq | rtl/midcol_seq.sv | clk rst_n hold, and the outputs below |
+| midcol_seq | rtl/midcol_seq.sv | clk rst_n hold shutter_lines, and the outputs below |
 
-The bench supplies the bias currents: 1 uA for each column load on ibias (16 uA for the channel), 2.5 uA drawn out of ibias_sf for each DDS stage (40 uA for the channel), and 20 uA into the amplifier's ibias. Each DDS stage mirrors its 2.5 uA to 100 uA in each follower while its column is selected, and to 1.25 uA in each follower while it is not. The clamp level vclamp is 1.1 V.
+A column holds its selected pixel at the far end of a 7.68 mm line, one waiting row whose reset is the shutter strobe (shut_b), the other 510 rows lumped, the load, the clip and the column processor. The bench supplies the bias currents: 1 uA for each column load on ibias (16 uA for the channel), 2.5 uA drawn out of ibias_sf for each DDS stage (40 uA for the channel), and 20 uA into the amplifier's ibias. Each DDS stage mirrors its 2.5 uA to 100 uA in each follower while its column is selected, and to 1.25 uA in each follower while it is not. The clip copies the load's 1 uA reference four times, so it takes no bench current. The clamp level vclamp is 1.1 V.
+
+## Column clip and bright light
+
+A guider sees stars far brighter than full scale. Two circuits in midcol_clip act only then. The clip is an NMOS follower onto the column whose gate comes from a replica at 1 uA with its source on vclamp, so the column cannot fall below vclamp plus 0.11 to 0.12 V at any corner. After the bottom plates go from vclamp to ground, every hold node therefore stays above 0 V, and no switch junction on it is forward biased. The knee follows vclamp and the NMOS threshold, not the supply, because the window between it and the full-scale column is only about 0.24 V at slow_cold.
+
+A star also shines through the reset sample, which would make its pixel read dark. During SHR a PMOS follower, auto-zeroed on the column while the row is in reset, holds the column within about 0.2 V of its reset level, so every pixel brighter than full scale reads at or above the full-scale read. It lowers every reset sample by 5 to 9 mV, a common offset that the output carries as a dark level. The bright bench reads an overexposed column between dark ones and two columns lit through the whole line at 10 and 100 times the full-scale rate of a two-line integration. doc/notes/clip_design.md gives the sizes and the headroom.
+
+## Integration time and dark current
+
+The kit's photodiode leaks about 12 pA (net of the reset device's own leakage) at fast_hot, so a pixel that integrated for a whole 3.07 ms frame would be full in the dark. The sequencer therefore resets a row shutter_lines lines ahead of its read, on the clocks of the read row's own reset, while the read pixel is held at VDDA. The row decoder outside the channel picks that row. The longest integration that keeps the dark drop within 0.2 V, from each corner's own leakage and node capacitance, is given by the leak bench:
+
+LEAK_TABLE
+
+The read_hot bench reads the whole ramp on top of a 0.2 V dark drop at fast_hot, at 3.6 V and at 3.0 V.
+
+## Drawn core
+
+layout/midcol_colproc.tcl draws midcol_colproc at the 15 um column pitch, 253 um tall. C_R and C_S are a common-centroid stack of their four 1 pF units (R S S R), the two followers sit side by side in their own wells with dummies, and each switch pair is mirrored about the column centre. signoff/colproc.toml checks its DRC in both decks, its LVS and one row on the core alone (its dark transfer offset). signoff/midcol.toml lists the core with its layout, so every deck that includes spice/midcol_colproc.spice simulates the extraction. The noise estimate keeps the schematic of the core, because it removes each switch from the noise integral by its schematic name. doc/notes/colproc_extraction.md compares the extraction with the estimated loads that it replaced.
+
+![midcol_colproc layout](doc/midcol_colproc.png)
 
 ## Sequencer
 
 The sequencer runs from a 100 MHz clock. After rst_n it holds the amplifier in reset for 2 us with the CMFB refreshed every 200 ns, and selects and resets the row once. The CMFB is refreshed on the same 20-clock steps everywhere, so in a slot the refresh falls inside the amplifier's reset. Lines of 6 us follow. hold freezes the sequencer at any clock and keeps every output as it is, which stretches a slot for a settling measurement.
 
-| Output | Use |
+| Port | Use |
 |---|---|
+| shutter_lines[8:0] (input) | lines from the shutter row to the read row, taken as each line starts (0 turns the shutter off, and every row then integrates for a whole frame) |
 | rst, sel, ld_en | row reset, row select and column load enable |
 | shs, shr | sample the signal and the reset level |
 | clamp, bpgnd | hold-capacitor bottom plates on vclamp, then on ground (never both) |
 | col_sel[15:0], crowbar[15:0] | one column in each slot, its crowbar only inside its own select |
 | amp_rst, cmfb_p1, cmfb_p2 | amplifier reset and the two non-overlapping CMFB phases |
 | sample | the last 10 ns of each slot; the converter samples on its falling edge |
+| shutter | resets the row that is shutter_lines ahead of the read row, as chosen by the row decoder outside the channel. That row then integrates for shutter_lines lines less 0.31 us. |
 
 | Line phase | Time from line start (us) |
 |---|---|
 | sel, ld_en, clamp on | 0 to 2.5 |
 | SHS | 0.2 to 1.2 |
 | rst | 1.21 to 1.51 |
+| shutter, unless shutter_lines is 0 | 1.21 to 1.51 |
 | SHR | 1.52 to 2.49 |
 | bpgnd | 2.52 to 5.85 |
 | sixteen column slots of 20 clocks | 2.6 to 5.8 |
@@ -112,16 +140,27 @@ In the chain benches the sequencer runs in Icarus through ngspice's d_cosim, and
 
 | Bench | Circuit | Figures |
 |---|---|---|
-| read | four columns, a dark-to-saturation ramp over lines 1 and 2, the amplifier and the drivers that act | ramp_ok, gain, inl_pct |
+| read | four columns, a dark-to-saturation ramp over lines 1 and 2, a waiting row reset by the shutter, the amplifier and the drivers that act | ramp_ok, gain, inl_pct |
+| read_hot | the read bench with every pixel 0.2 V down from dark current | ramp_ok, gain, inl_pct |
 | fpn | one dark column, fifteen more as bus load, line 1 | dark_mv (sigma over 40 samples) |
 | settle | a dark column, then two full-scale columns; line 3 repeats them with the reset and the transfer held | settle_ns |
+| bright | a dark, an overexposed, a dark, two bright, a dark and a full-scale column, line 1 | min_hold_v, dark_shift_mv, bright_margin_mv |
+| leak | one pixel with its reset and select off, gmin 1e-18 | dark_fa, node_ff, max_lines |
 | noise | command bench, .noise of each phase plus sampled kT/C | input_uv (an estimate) |
 | loop | the amplifier in transfer, driven by a selected column processor, from the reset-phase operating point | pm_deg, cm_pm_deg |
 | startup | amplifier and CMFB from a 0 V supply ramp, with sixteen unselected columns on the bus | started |
 | power | the whole channel of sixteen columns, line 1 | total_mw |
+| core | one extracted column processor, dark, into the bus and C_in (signoff/colproc.toml) | dark_out_mv |
 
-The chain benches start from a supply ramp with no initial conditions, measure only lines after the start, switch the light off from each rst to the end of SHR, and refer gain and nonlinearity to the pixel-node difference at the two sampling instants. Block benches for each leaf cell are in benches/blocks/.
+The chain benches start from a supply ramp with no initial conditions, measure only lines after the start, switch the light off from each rst to the end of SHR (except the bright columns), and refer gain and nonlinearity to the pixel-node difference at the two sampling instants. Block benches for each leaf cell are in benches/blocks/, and benches/crossings.toml runs them at the corner crossings.
+
+## Planted faults
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| The n-side CMFB charge-sharing switches of the amplifier close on p1 instead of p2 | tests/faults/cmfb_share_phase.patch | the cm_phase_margin row, through the loop bench's operating-point check |
+| A reset capacitor unit's bottom plate is tapped to bot_s in the layout | tests/faults/core.patch | LVS of signoff/colproc.toml |
 
 ## Documents
 
-doc/design_review.rst holds the review of the plan and the test that covers each finding. doc/notes/ holds a short note on each design failure met so far, with its cause and fix.
+doc/design_review.rst holds the review of the plan and of each cut, with the test that covers each finding. doc/crossings.md records the corner crossings. doc/notes/ holds a short note on each design failure met so far, with its cause and fix.

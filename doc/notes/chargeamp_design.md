@@ -47,7 +47,7 @@ The noise bench integrates .noise above 1 MHz, since lower frequencies are commo
 
 ## Results
 
-All figures come from the schematic.
+All figures come from the schematic. The loop and startup rows are the chain's own and current. The chargeamp, chargeamp_noise and chargeamp_step figures come from the block benches' own timing (a 40 ns CMFB cycle and a bench PMOS follower), taken before the sequencer moved the reset release to slot clock 9, and have not been run again. The chargeamp_step bench is run at the crossings by `make crossings` (doc/crossings.md).
 
 | Figure | Bench | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
