@@ -85,6 +85,9 @@ set num_threads=1
 * line, so the default reltol serves here, while the benches that read
 * millivolts off floating nodes tighten it.
 set xtrtol=7
+
+* Solve with KLU, which runs these decks about a fifth faster than Sparse 1.3
+option klu
 save vdda vdd_logic i(vdda) i(vlogic) sel_b
 tran 0.2n 9.1u 0 1n
 

@@ -58,6 +58,9 @@ set num_threads=1
 * and at 1e-4 it lies within 0.3 mV of a run at 1e-5.
 set xtrtol=7
 option reltol=1e-4
+
+* Solve with KLU, which runs these decks about a fifth faster than Sparse 1.3
+option klu
 save pd1 pd2 out_p out_n shs shr sample vdda bus_s bus_r xamp.in_s xamp.in_r
 tran 0.2n 21.45u 0 1n
 

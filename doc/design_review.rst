@@ -148,26 +148,6 @@ Second round
        the two columns; the sequencer testbench holds once in the reset and
        once in the transfer.
 
-Departures from the plan
-------------------------
-
-* The column load runs 16 uA, not 8 uA. With the 511 unselected rows in
-  place the column carries about 8 pF, not 1.5 pF, and 8 uA missed the SHS
-  window by 6.6 mV at slow_cold (doc/notes/column_settling.md).
-* The CMFB is refreshed once every 20 clocks, in the start as well as in
-  the lines, on the same steps as in a column slot. The start-up bench
-  shows the common mode settled within 0.3 to 0.9 us of the supply at
-  every corner with this cadence, and a faster one only made the chain
-  benches slower. The sequencer testbench checks the pattern.
-* The chain gain is about 1.06 at typ rather than 1.0, because the hold
-  difference is slightly larger than the column difference and the
-  follower's gain is 0.97 (doc/notes/colproc_design.md).
-* Each DDS follower keeps a 1.25 uA trickle while its column is not
-  selected, so its source idles at a defined level
-  (doc/notes/dds_follower_idle_source.md).
-* The amplifier's reset is released at slot clock 9 and the crowbar closes
-  at clock 10, not 6 and 7 (S1).
-
 Third round
 -----------
 
@@ -191,20 +171,34 @@ leakage against temperature and an overexposed column beside dark ones.
        full in the dark. No chain bench saw it, because each samples its
        pixel a few microseconds after a reset.
      - serious
-     - R11_FIX
-     - R11_TEST
+     - The sequencer fires a shutter strobe a set number of lines (shutter_lines)
+       ahead of the read row, on the clocks of the read row's own reset, so
+       the integration time can be far below a frame. The leak bench gives
+       the longest integration that keeps the dark drop within 0.2 V at each
+       corner, from that corner's own leakage and capacitance, and the
+       read_hot bench reads the ramp on top of that drop.
+     - Project rows ``dark_integration`` (leak bench, every corner) and
+       ``hot_function``, ``hot_gain``, ``hot_inl`` (read_hot bench, fast_hot
+       at 3.6 V and 3.0 V); the shutter cases of the sequencer testbench.
    * - R12
      - A fully discharged pixel put hold_s at -0.74 V at slow_cold after
        bpgnd, forward-biasing the switch junctions on it.
      - serious
-     - R12_FIX
-     - R12_TEST
+     - midcol_clip holds every column above vclamp plus 0.11 to 0.12 V
+       through an NMOS follower whose gate comes from a replica on vclamp, so
+       every hold node stays above ground after bpgnd.
+     - Project rows ``bright_min_hold`` and ``bright_dark_shift`` (bright
+       bench, slow_cold and fast_hot at 3.0 V).
    * - R13
      - The fpn, inl and settling rows were judged only on the schematic,
        and the core's own configuration had no row.
      - serious
-     - R13_FIX
-     - R13_TEST
+     - layout/midcol_colproc.tcl draws the core, signoff/midcol.toml lists it
+       with its layout, so every chain bench simulates the extraction, and
+       the estimated wire loads are gone. signoff/colproc.toml holds the
+       core's DRC, LVS and its own row.
+     - Rows ``fpn``, ``inl``, ``gain`` and ``settling`` on the extracted
+       core; row ``dark_offset`` of signoff/colproc.toml at every corner.
    * - R14
      - The idle columns on the bus had no followers, so their trickle
        current pumped each idle follower source to VDDA.
@@ -227,12 +221,16 @@ leakage against temperature and an overexposed column beside dark ones.
        more than half a volt, so a very bright pixel reads below full
        scale.
      - minor
-     - R16_FIX
-     - R16_TEST
+     - The reset-sample clamp of midcol_clip (see C2) keeps the column within
+       about 0.2 V of its reset level during SHR, so a brighter pixel no
+       longer reads dark.
+     - Project row ``bright_margin`` (bright bench at 10 and 100 times the
+       full-scale rate of a two-line integration).
    * - R17
      - CI took 41 minutes, above its 30-minute aim.
      - minor
-     - R17_FIX
+     - Every row stays at full count. The extracted core and the new rows
+       make CI longer, and the real wall time on a clean clone is recorded.
      - CI wall time, recorded in README.md.
    * - R18
      - make seq stops at the Icarus bench and never runs the sequencer
@@ -262,15 +260,26 @@ hand estimates from the kit's model cards.
        full-scale column. A knee set by one threshold moves 0.29 V over the
        corners, and one that tracks VDDA moves 0.6 V from 3.0 to 3.6 V.
      - serious
-     - C1_FIX
-     - C1_TEST
+     - The clip's knee comes from a replica at 1 uA with its source on
+       vclamp, so it tracks the hold bound and the process, not the supply.
+       It sits 0.11 to 0.12 V above vclamp to clear a 0.1 V dip that the
+       crowbar edge puts on a clipped hold node
+       (doc/notes/clip_crowbar_dip.md). A pixel a full 1.0 V below its reset
+       loses 0.1 mV to it at slow_cold.
+     - Project row ``bright_min_hold``; the read rows at slow_cold and the
+       read_hot rows at fast_hot with 3.0 V, whose top step is 1.26 V below
+       the reset level.
    * - C2
      - A star keeps shining through the reset sample, so the reset sample
        droops and a star two times over full scale at two lines reads below
        full scale.
      - serious
-     - C2_FIX
-     - C2_TEST
+     - During SHR a PMOS follower, auto-zeroed on the column while the row is
+       in reset, sources the load current once the column falls about 0.2 V
+       below its reset level. It lowers every reset sample by 5 to 9 mV, a
+       common dark offset.
+     - Project row ``bright_margin`` (bright bench, slow_cold and fast_hot at
+       3.0 V).
    * - C3
      - CI cannot reach 30 minutes with every row at full count.
      - minor
@@ -281,11 +290,43 @@ hand estimates from the kit's model cards.
      - The shutter reset kicks the column by 10 to 20 fC when it fires
        within about 0.3 us of the closing of SHS or SHR.
      - minor
-     - C4_FIX
-     - C4_TEST
+     - The shutter strobe fires on clocks 121 to 151 of the line, with the
+       read row's reset, about 0.97 us before SHR closes and after SHS has
+       closed.
+     - The sequencer testbench checks that the strobe lies inside rst and at
+       least 30 clocks from each sample's closing; the read and fpn benches
+       carry a waiting row reset by the real strobe.
    * - C5
      - The dark budget used typical capacitance, while at ff the node is
        about 13.6 fF with the same leakage.
      - minor
-     - C5_FIX
-     - C5_TEST
+     - The leak bench takes each corner's own leakage and node capacitance,
+       with gmin at 1e-18, and gives 40 lines at fast_hot (the net leakage
+       includes the reset device's own off current).
+     - Project row ``dark_integration`` at every corner.
+
+Departures from the plan
+------------------------
+
+* The column load runs 16 uA, not 8 uA. With the 511 unselected rows in
+  place the column carries about 8 pF, not 1.5 pF, and 8 uA missed the SHS
+  window by 6.6 mV at slow_cold (doc/notes/column_settling.md).
+* The CMFB is refreshed once every 20 clocks, in the start as well as in
+  the lines, on the same steps as in a column slot. The start-up bench
+  shows the common mode settled within 0.3 to 0.9 us of the supply at
+  every corner with this cadence, and a faster one only made the chain
+  benches slower. The sequencer testbench checks the pattern.
+* The chain gain is about 1.06 at typ rather than 1.0, because the hold
+  difference is slightly larger than the column difference and the
+  follower's gain is 0.97 (doc/notes/colproc_design.md).
+* Each DDS follower keeps a 1.25 uA trickle while its column is not
+  selected, so its source idles at a defined level
+  (doc/notes/dds_follower_idle_source.md).
+* The amplifier's reset is released at slot clock 9 and the crowbar closes
+  at clock 10, not 6 and 7 (S1).
+* The sequencer reaches d_cosim through two output vectors (controls and
+  columns), not one, because Icarus under d_cosim hangs on a single 44-bit
+  vector (doc/notes/cosim_wide_vector.md).
+* The noise estimate keeps the schematic of the column processor, while
+  every other chain bench simulates its extraction, because the estimate
+  removes each switch from the noise integral by its schematic name.

@@ -14,23 +14,21 @@ midcol is one column readout channel for the image sensor of a telescope guider,
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), at the corners of signoff/midcol.limits.toml: typ (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C) and fast_hot (ff, 3.6 V, 85 C). Each names the bench that made it, as run by `signoff run signoff/midcol.toml`.
+The table gives the figures measured while this design was built, each with the run that made it and its netlist. "Extracted" means that the column processor is its extracted layout and every other block is its schematic. The corners are those of signoff/midcol.limits.toml: typ (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C) and fast_hot (ff, 3.6 V, 85 C). The CI run on a clean clone re-measures every row on the extracted core, and its report (build/signoff/midcol/report.json and spec/values.csv) is the sign-off record; `python3 benches/results_table.py build/signoff/midcol/spec/values.csv build/signoff/colproc/spec/values.csv` prints its rows.
 
-| Row of the specification | Limit | typ | slow_cold | fast_hot | Bench |
-|---|---|---|---|---|---|
-| Ramp read through four columns (ramp_ok) | 1 | 1 | 1 | 1 | read |
-| Gain, pixel node to differential output | 0.85 to 1.15 V/V | 1.048 | 1.051 | 1.045 | read |
-| Integral nonlinearity over the ramp (1.01 to 1.05 V of pixel swing) | 1 %FS | 0.073 | 0.092 | 0.058 | read |
-| Fixed-pattern noise, sigma of 40 dark reads | 1.0 mV (stretch 0.5) | 0.538 | 0.151 | 0.267 | fpn |
-| Settling to 1 mV in the 200 ns slot, after a dark and after a full-scale column | 200 ns | | 166, 163 | | settle |
-| Input-referred read noise, an estimate from .noise plus sampled kT/C | 300 uV | 218.6 | 194.1 | 252.3 | noise |
-| Amplifier phase margin, differential | 60 deg | 102.2 | 103.0 | 100.5 | loop |
-| Amplifier phase margin, common mode | 60 deg | 91.6 | 92.7 | 90.8 | loop |
-| Start-up from a 0 V supply (started) | 1 | 1 | 1 | 1 | startup |
-| Power of sixteen columns, the amplifier and the drivers | 4.4 mW | 3.17 | | | power |
-| Sequencer testbench failures | 0 | 0 | | | seq |
+| Row | Limit | Figures | Netlist | Run |
+|---|---|---|---|---|
+| Ramp read (ramp_ok), gain, INL | 1, 0.85 to 1.15 V/V, 1 %FS | typ 1, 1.048, 0.075; slow_cold 1, 1.051, 0.095; fast_hot at 3.0 V 1, 1.037, 0.073 | schematic core, with the clip | read bench, `signoff sim`, before the core was listed |
+| Hot ramp read on a 0.2 V dark drop | as above | fast_hot 1, 1.044, 0.039; fast_hot at 3.0 V 1, 1.034, 0.139 | schematic core, with the clip | read_hot bench, `signoff sim` |
+| Fixed-pattern noise, sigma of dark reads | 1.0 mV (stretch 0.5) | typ 0.165 over 12 of the 40 seeds | extracted | fpn bench, `signoff sim --samples 12` |
+| Settling after a dark and after a full-scale column | 200 ns | slow_cold 167.0, 163.7 | extracted | settle bench, `signoff sim` |
+| Read noise, an estimate from .noise plus sampled kT/C | 300 uV | typ 218.7 | schematic core | noise bench, `signoff sim` |
+| Phase margin, differential and common mode | 60 deg | typ 102.5, 91.6 | extracted | loop bench, `signoff sim` |
+| Core's dark transfer offset | 1.0 mV | typ -0.212, slow_cold -0.167, fast_hot -0.258 | extracted | core bench, `signoff run signoff/colproc.toml` |
+| Bright light: lowest hold node, dark shift, bright margin | 0 V, 0.1 mV, 0 mV | fast_hot at 3.0 V 0.035 V, 0.00024 mV, 155.7 mV; slow_cold not measured | schematic core | bright bench, `signoff sim` |
+| Power of sixteen columns and the amplifier | 4.4 mW | not measured on this design | | power bench |
 
-Every row of the specification that is built is met on the schematic. The stretch goal of 0.5 mV fixed-pattern noise is missed at typ (0.538 mV), where most of the spread is the pixel's own dark level (0.49 mV of pixel-node sigma); a stretch row gates nothing. The model's gain agreement, the sequencer's reset test and flow, the drawn and extracted core, the datasheet and the planted faults are not built yet. They are listed in signoff/pending, which `make test` prints, and no figure here comes from an extracted layout.
+The first cut's figures, all on the schematic and all met, are in the git history of this file. signoff/pending lists every row and part that is not met or not built, with its reason, and `make test` prints it.
 
 ## Running
 
@@ -44,7 +42,7 @@ To build everything from source, run the project's own tests and sign off both c
 
     make test
 
-`make test` is what CI runs (.ci/run). CI_TIME_SENTENCE
+`make test` is what CI runs (.ci/run). With the extracted core, the clip, the bright and hot reads, CI takes far longer than the 30 minutes that it aims at. The 120 mismatch samples of the fpn bench take about 4 to 5 minutes each on one core, and the settle, power, read and bright runs 20 to 60 minutes each, so the whole run on 8 cores is estimated at 100 to 120 minutes from single-bench timings on a shared machine. The heavy transient decks use the KLU solver, which ran the fpn deck in 4.2 minutes against 5.3 with Sparse 1.3, with dark outputs 18 uV apart.
 
 | Target | What it does |
 |---|---|
@@ -89,7 +87,14 @@ A star also shines through the reset sample, which would make its pixel read dar
 
 The kit's photodiode leaks about 12 pA (net of the reset device's own leakage) at fast_hot, so a pixel that integrated for a whole 3.07 ms frame would be full in the dark. The sequencer therefore resets a row shutter_lines lines ahead of its read, on the clocks of the read row's own reset, while the read pixel is held at VDDA. The row decoder outside the channel picks that row. The longest integration that keeps the dark drop within 0.2 V, from each corner's own leakage and node capacitance, is given by the leak bench:
 
-LEAK_TABLE
+| Corner | Dark current (fA) | Node (fF) | Longest integration (lines of 6 us) |
+|---|---|---|---|
+| typ | 35.5 | 16.53 | 512, a whole frame |
+| slow_cold | 0.077 | 18.50 | 512, a whole frame |
+| fast_hot | 11872 | 14.46 | 40 (240 us) |
+| fast_hot at 3.0 V | 11872 | 15.21 | 42 (252 us) |
+
+These come from the leak bench on the schematic of the pixel (`signoff sim signoff/midcol.toml leak --corner CORNER`), with the column held at VDDA so that the follower adds no gate capacitance. CI holds the fast_hot figure to at least 33 lines (project row dark_integration).
 
 The read_hot bench reads the whole ramp on top of a 0.2 V dark drop at fast_hot, at 3.6 V and at 3.0 V.
 
