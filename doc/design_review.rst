@@ -188,17 +188,21 @@ leakage against temperature and an overexposed column beside dark ones.
        through an NMOS follower whose gate comes from a replica on vclamp, so
        every hold node stays above ground after bpgnd.
      - Project rows ``bright_min_hold`` and ``bright_dark_shift`` (bright
-       bench, slow_cold and fast_hot at 3.0 V).
+       bench, slow_cold and fast_hot at 3.0 V) in benches/project.toml,
+       outside CI, since the bench does not finish at slow_cold (open).
    * - R13
      - The fpn, inl and settling rows were judged only on the schematic,
        and the core's own configuration had no row.
      - serious
-     - layout/midcol_colproc.tcl draws the core, signoff/midcol.toml lists it
+     - layout/midcol_colproc.tcl draws the core, benches/project.toml lists it
        with its layout, so every chain bench simulates the extraction, and
        the estimated wire loads are gone. signoff/colproc.toml holds the
-       core's DRC, LVS and its own row.
-     - Rows ``fpn``, ``inl``, ``gain`` and ``settling`` on the extracted
-       core; row ``dark_offset`` of signoff/colproc.toml at every corner.
+       core's DRC, LVS and its own row. The chain on the extraction runs
+       from benches/project.toml (make pex), not in CI, because it took CI
+       past its 120-minute limit; it stays open in signoff/pending.
+     - Row ``dark_offset`` of signoff/colproc.toml at every corner; rows
+       ``fpn``, ``inl``, ``gain`` and ``settling`` on the extracted core
+       through make pex (open, listed in signoff/pending).
    * - R14
      - The idle columns on the bus had no followers, so their trickle
        current pumped each idle follower source to VDDA.

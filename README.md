@@ -1,6 +1,6 @@
 # midcol
 
-midcol is one column readout channel for the image sensor of a telescope guider, on SKY130. Sixteen columns of 3T photodiode pixels share one fully differential charge amplifier. Each column reads its pixel through a p-type source-follower delta double sampling (DDS) stage: the reset and signal samples are shorted through the same pair of followers by a crowbar switch, so the followers' threshold spread cancels and no trim is needed. A SystemVerilog sequencer at 1.8 V runs every switch through level-shifting gate drivers at the analog supply (3.0 to 3.6 V). The column processor (the sample-and-hold and the DDS stage with their switches) is drawn in Magic at the 15 um column pitch, and every chain bench simulates its extracted netlist.
+midcol is one column readout channel for the image sensor of a telescope guider, on SKY130. Sixteen columns of 3T photodiode pixels share one fully differential charge amplifier. Each column reads its pixel through a p-type source-follower delta double sampling (DDS) stage: the reset and signal samples are shorted through the same pair of followers by a crowbar switch, so the followers' threshold spread cancels and no trim is needed. A SystemVerilog sequencer at 1.8 V runs every switch through level-shifting gate drivers at the analog supply (3.0 to 3.6 V). The column processor (the sample-and-hold and the DDS stage with their switches) is drawn in Magic at the 15 um column pitch. CI signs off its layout in signoff/colproc.toml and simulates the chain on its schematic. benches/project.toml runs the chain on its extraction (make pex), because that takes CI past its time limit.
 
 ```
  pixel row, 512 rows            x16 columns                                 one per channel
@@ -14,13 +14,14 @@ midcol is one column readout channel for the image sensor of a telescope guider,
 
 ## Results
 
-The table gives the figures measured while this design was built, each with the run that made it and its netlist. "Extracted" means that the column processor is its extracted layout and every other block is its schematic. The corners are those of signoff/midcol.limits.toml: typ (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C) and fast_hot (ff, 3.6 V, 85 C). The CI run on a clean clone re-measures every row on the extracted core, and its report (build/signoff/midcol/report.json and spec/values.csv) is the sign-off record; `python3 benches/results_table.py build/signoff/midcol/spec/values.csv build/signoff/colproc/spec/values.csv` prints its rows.
+The table gives the figures measured while this design was built, each with the run that made it and its netlist. "Extracted" means that the column processor is its extracted layout and every other block is its schematic. The corners are those of signoff/midcol.limits.toml: typ (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C) and fast_hot (ff, 3.6 V, 85 C). The CI run's report (build/signoff/midcol/report.json and spec/values.csv) is the sign-off record, and `python3 benches/results_table.py build/signoff/midcol/spec/values.csv build/signoff/colproc/spec/values.csv` prints its rows.
 
 | Row | Limit | Figures | Netlist | Run |
 |---|---|---|---|---|
 | Ramp read (ramp_ok), gain, INL | 1, 0.85 to 1.15 V/V, 1 %FS | typ 1, 1.048, 0.075; slow_cold 1, 1.051, 0.095; fast_hot at 3.0 V 1, 1.037, 0.073 | schematic core, with the clip | read bench, `signoff sim`, before the core was listed |
 | Hot ramp read on a 0.2 V dark drop | as above | fast_hot 1, 1.044, 0.039; fast_hot at 3.0 V 1, 1.034, 0.139 | schematic core, with the clip | read_hot bench, `signoff sim` |
-| Fixed-pattern noise, sigma of dark reads | 1.0 mV (stretch 0.5) | typ 0.165 over 12 of the 40 seeds | extracted | fpn bench, `signoff sim --samples 12` |
+| Ramp read (ramp_ok), gain, INL | 1, 0.85 to 1.15 V/V, 1 %FS | typ 1, 1.046, 0.117; slow_cold 1, 1.048, 0.118; fast_hot 1, 1.039, 0.202 | extracted | read bench, in a clean-clone CI run on the extraction that was stopped part-way |
+| Fixed-pattern noise, sigma of dark reads | 1.0 mV (stretch 0.5) | typ 0.280 over 40 samples; slow_cold 0.375 over the first 22 | extracted | fpn bench, the same stopped CI run |
 | Settling after a dark and after a full-scale column | 200 ns | slow_cold 167.0, 163.7 | extracted | settle bench, `signoff sim` |
 | Read noise, an estimate from .noise plus sampled kT/C | 300 uV | typ 218.7 | schematic core | noise bench, `signoff sim` |
 | Phase margin, differential and common mode | 60 deg | typ 102.5, 91.6 | extracted | loop bench, `signoff sim` |
@@ -42,7 +43,7 @@ To build everything from source, run the project's own tests and sign off both c
 
     make test
 
-`make test` is what CI runs (.ci/run). With the extracted core, the clip, the bright and hot reads, CI takes far longer than the 30 minutes that it aims at. The 120 mismatch samples of the fpn bench take about 4 to 5 minutes each on one core, and the settle, power, read and bright runs 20 to 60 minutes each, so the whole run on 8 cores is estimated at 100 to 120 minutes from single-bench timings on a shared machine. The heavy transient decks use the KLU solver, which ran the fpn deck in 4.2 minutes against 5.3 with Sparse 1.3, with dark outputs 18 uV apart.
+`make test` is what CI runs (.ci/run). CI takes far longer than the 30 minutes that it aims at. signoff queues the settle and power runs after the 120 mismatch samples of the fpn bench, which take about 5 minutes each on one core, so the settle run forms the tail. With the extracted core a clean-clone run had dispatched 70 of the 120 samples after 62 minutes, so the chain runs on the schematic core in CI. The heavy transient decks use the KLU solver, which ran the fpn deck in 4.2 minutes against 5.3 with Sparse 1.3, with dark outputs 18 uV apart.
 
 | Target | What it does |
 |---|---|
@@ -100,7 +101,7 @@ The read_hot bench reads the whole ramp on top of a 0.2 V dark drop at fast_hot,
 
 ## Drawn core
 
-layout/midcol_colproc.tcl draws midcol_colproc at the 15 um column pitch, 253 um tall. C_R and C_S are a common-centroid stack of their four 1 pF units (R S S R), the two followers sit side by side in their own wells with dummies, and each switch pair is mirrored about the column centre. signoff/colproc.toml checks its DRC in both decks, its LVS and one row on the core alone (its dark transfer offset). signoff/midcol.toml lists the core with its layout, so every deck that includes spice/midcol_colproc.spice simulates the extraction. The noise estimate keeps the schematic of the core, because it removes each switch from the noise integral by its schematic name. doc/notes/colproc_extraction.md compares the extraction with the estimated loads that it replaced.
+layout/midcol_colproc.tcl draws midcol_colproc at the 15 um column pitch, 253 um tall. C_R and C_S are a common-centroid stack of their four 1 pF units (R S S R), the two followers sit side by side in their own wells with dummies, and each switch pair is mirrored about the column centre. signoff/colproc.toml checks its DRC in both decks, its LVS and one row on the core alone (its dark transfer offset). benches/project.toml lists the core with its layout, so every deck that includes spice/midcol_colproc.spice simulates the extraction there (`make pex`, `make bright`). signoff/midcol.toml keeps the schematic of the core, because with the extraction CI ran about 150 minutes against its 120-minute limit. The noise estimate keeps the schematic of the core in both, because it removes each switch from the noise integral by its schematic name. doc/notes/colproc_extraction.md compares the extraction with the estimated loads that it replaced.
 
 ![midcol_colproc layout](doc/midcol_colproc.png)
 

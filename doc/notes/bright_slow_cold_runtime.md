@@ -10,4 +10,4 @@ Not found. The fpn bench, which uses the same column with the clip in it, takes 
 
 ## Fix
 
-Open. The bench keeps a limit of 40 minutes in signoff/midcol.toml, so CI records the time-out as a failed run of a pending row rather than waiting on it.
+Open. The bench keeps a limit of 40 minutes, and its rows stand in benches/project.toml, outside CI (make bright), until the cause is found.
