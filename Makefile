@@ -13,7 +13,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 RTL := rtl/midcol_seq.sv
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist cosim seq typ corners mc core pex png crossings bright unit test clean
+.PHONY: all netlist cosim seq flow typ corners mc core pex png crossings bright model ptc datasheet unit test clean
 
 all: netlist cosim core
 
@@ -36,10 +36,17 @@ build/seq/midcol_seq_cosim.vvp: $(RTL) rtl/midcol_seq_cosim.sv
 	@echo "compile sequencer for d_cosim"
 	@iverilog -g2012 -Wall -o $@ $^
 
-# Run the sequencer's self-checking testbench
-seq:
+# Run the sequencer's testbenches, then the dark read at typ through d_cosim
+seq: netlist cosim core
 	@tb/run_seq.sh
 	@grep -q '^failures = 0$$' build/seq/midcol_seq_tb.log
+	@grep -q '^unknown_outputs = 0$$' build/seq/midcol_seq_reset_tb.log
+	signoff sim signoff/midcol.toml fpn --corner typ --samples 0 -j 1 --out build/seq/fpn
+
+# Place and route the sequencer, then plot it
+flow:
+	@flow/run_flow.sh
+	@$(PYTHON_EXE) flow/plot_layout.py build/flow/results/sky130hd/midcol_seq/base/6_final.gds doc/midcol_seq_layout.png
 
 # Read the ramp at typ, then at every corner
 typ: all
@@ -53,6 +60,32 @@ mc: all
 	@echo "mismatch samples, draw $(SEED)"
 	@for corner in $(CORNERS); do signoff sim signoff/midcol.toml fpn --corner $$corner --samples 40 --seed $(SEED) || exit 1; done
 	@$(MAKE) --no-print-directory corners
+
+# Parameterise the real-number model at typ, for make ptc
+model: all
+	@mkdir -p build/model
+	signoff sim signoff/midcol.toml model --corner typ -j 1 --out build/model/run
+	@cp build/model/run/spec/model/typ/model_params.txt build/model/params_typ.txt
+	@echo "model: parameters in build/model/params_typ.txt"
+
+build/model/params_typ.txt:
+	@$(MAKE) --no-print-directory model
+
+# Recover the conversion gain from 64 Poisson frames through the model
+ptc: build/model/params_typ.txt
+	$(PYTHON) model/ptc.py --params build/model/params_typ.txt --work build/ptc
+
+# Write the datasheet's tables and plots from the sign-off runs
+DATASHEET_RUN ?= build/signoff/midcol
+DATASHEET_VALUES ?= build/signoff/midcol/spec/values.csv build/signoff/colproc/spec/values.csv
+PTC_RUN ?= build/ptc
+
+datasheet:
+	signoff sim signoff/midcol.toml leak --corner typ --at temp=-20,0,27,40,60,70,85 -j 1 --out build/datasheet/leak_temp
+	signoff sim signoff/midcol.toml leak --corner fast_hot --at vdd=3.0 -j 1 --out build/datasheet/leak_3v0
+	$(PYTHON) doc/datasheet.py $(foreach values,$(DATASHEET_VALUES),--values $(values)) \
+		--read $(DATASHEET_RUN) --settle $(DATASHEET_RUN) --noise $(DATASHEET_RUN) --power $(DATASHEET_RUN) \
+		--leak $(DATASHEET_RUN) --leak build/datasheet/leak_temp --leak build/datasheet/leak_3v0 --ptc $(PTC_RUN)
 
 # Draw the column processor and check it with Magic's full rules
 core: build/netlist/midcol_colproc.spice
@@ -85,6 +118,8 @@ png: core
 
 # Run the block benches and the read bench once at the corner crossings, and record them
 CROSSINGS := slow_cold_3v6,fast_hot_3v0,ss_rc_low,ff_rc_high
+# The column processor's own bench probes its devices by schematic name
+CROSSINGS_SCHEMATIC := colproc
 CROSSING_FIGURES := \
 	levelshift:delay_rise_ns,delay_fall_ns,far_delay_ns,rise_ns,fall_ns \
 	column:settle_shs_ns,shs_error_mv \
@@ -102,7 +137,8 @@ crossings: all
 	@status=0; for entry in $(CROSSING_FIGURES); do \
 		bench=$${entry%%:*}; \
 		echo "crossings: $$bench"; \
-		signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j 4 --out build/crossings/$$bench \
+		netlist=; case " $(CROSSINGS_SCHEMATIC) " in *" $$bench "*) netlist=--schematic;; esac; \
+		signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j 4 $$netlist --out build/crossings/$$bench \
 			> build/crossings/$$bench.log 2>&1 || { echo "crossings: $$bench missed a row or failed"; status=1; }; \
 	done; \
 	$(PYTHON) benches/crossings_table.py $(foreach entry,$(CROSSING_FIGURES),build/crossings/$(firstword $(subst :, ,$(entry))).log $(lastword $(subst :, ,$(entry)))) \

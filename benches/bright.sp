@@ -47,8 +47,13 @@ xidle bus_s bus_r ibias_sf vdda 0 midcol_idle_columns count=9
 * ground, because a hard source into forward bias stalls the time step.
 vexpose expose 0 pwl(0 0 1.55u 0 1.555u 1 2.99u 1 2.995u 0)
 bph1 pd1 0 i={iph_over}*v(expose)*0.5*(1+tanh((v(pd1)-0.1)/30m))
-bph3 pd3 0 i={10*iph_unit}*0.5*(1+tanh((v(pd3)-0.1)/30m))
-bph4 pd4 0 i={100*iph_unit}*0.5*(1+tanh((v(pd4)-0.1)/30m))
+
+* Light the bright pixels once the supplies are up. Lit from 0 s, they held
+* the time step near 6 fs from 4.3 ns on at slow_cold, while VDDA was still
+* a few tens of millivolts and no node had been reset.
+vlit lit 0 pwl(0 0 0.6u 0 0.605u 1)
+bph3 pd3 0 i={10*iph_unit}*v(lit)*0.5*(1+tanh((v(pd3)-0.1)/30m))
+bph4 pd4 0 i={100*iph_unit}*v(lit)*0.5*(1+tanh((v(pd4)-0.1)/30m))
 bph6 pd6 0 i={iph_full}*v(expose)*0.5*(1+tanh((v(pd6)-v(vdda)+{full})/5m))
 
 .control

@@ -4,8 +4,11 @@
 vdda vdda 0 pwl(0 0 0.5u {vdd})
 vlogic vdd_logic 0 pwl(0 0 0.5u {vdd_logic})
 
-* Clock and reset from the bench, through 50 Ohm
-vclk clk_src 0 pulse(0 {vdd_logic} 0 0.5n 0.5n 4.5n 10n)
+* Clock and reset from the bench, through 50 Ohm. The clock is a 100 MHz
+* sine, as from an oscillator, whose rising crossing of the bridge threshold
+* falls at 0.25 ns. A pulse source's corners cut the time step at every edge
+* and nearly doubled the run time of every chain deck.
+vclk clk_src 0 sin({vdd_logic/2} {vdd_logic/2} 100meg 0 0 -9)
 rclk clk_src clk 50
 cclk clk 0 5f
 vrst_n rst_n_src 0 pwl(0 0 1.0u 0 1.002u {vdd_logic})

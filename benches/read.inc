@@ -32,19 +32,19 @@ xidle bus_s bus_r ibias_sf vdda 0 midcol_idle_columns count=12
 * Photocurrent of each pixel. It flows while exposed, with 5 ns edges, and
 * stops softly when the pixel is its exposure step below VDDA, so that the
 * ramp reaches the same pixel-node levels at every corner. Line 1 starts at
-* 3.01 us and line 2 at 9.01 us, and each exposure ends just before its
+* 3.03 us and line 2 at 9.03 us, and each exposure ends just before its
 * line selects the row, so both lines see the same column history. The
 * column then pulls each pixel node about a tenth further down through its
 * follower, so the top step of 0.95 V reads near 1.0 V.
-vexpose expose 0 pwl(0 0 1.55u 0 1.555u 1 2.99u 1 2.995u 0 5.52u 0 5.525u 1 8.99u 1 8.995u 0)
+vexpose expose 0 pwl(0 0 1.55u 0 1.555u 1 2.99u 1 2.995u 0 5.54u 0 5.545u 1 8.99u 1 8.995u 0)
 
 * Add dark_v under every step, as the dark current of a long integration
 * does. A step of -1 keeps the dark pixel unlit when there is no dark drop.
 .param dark_step={dark_v > 0 ? dark_v : -1}
-vstep0 step0 0 pwl(0 {dark_step} 5.51u {dark_step} 5.515u {dark_v+4*ramp_top/7})
-vstep1 step1 0 pwl(0 {dark_v+1*ramp_top/7} 5.51u {dark_v+1*ramp_top/7} 5.515u {dark_v+5*ramp_top/7})
-vstep2 step2 0 pwl(0 {dark_v+2*ramp_top/7} 5.51u {dark_v+2*ramp_top/7} 5.515u {dark_v+6*ramp_top/7})
-vstep3 step3 0 pwl(0 {dark_v+3*ramp_top/7} 5.51u {dark_v+3*ramp_top/7} 5.515u {dark_v+7*ramp_top/7})
+vstep0 step0 0 pwl(0 {dark_step} 5.53u {dark_step} 5.535u {dark_v+4*ramp_top/7})
+vstep1 step1 0 pwl(0 {dark_v+1*ramp_top/7} 5.53u {dark_v+1*ramp_top/7} 5.535u {dark_v+5*ramp_top/7})
+vstep2 step2 0 pwl(0 {dark_v+2*ramp_top/7} 5.53u {dark_v+2*ramp_top/7} 5.535u {dark_v+6*ramp_top/7})
+vstep3 step3 0 pwl(0 {dark_v+3*ramp_top/7} 5.53u {dark_v+3*ramp_top/7} 5.535u {dark_v+7*ramp_top/7})
 bph0 pd0 0 i={iph_max}*v(expose)*0.5*(1+tanh((v(pd0)-v(vdda)+v(step0))/5m))
 bph1 pd1 0 i={iph_max}*v(expose)*0.5*(1+tanh((v(pd1)-v(vdda)+v(step1))/5m))
 bph2 pd2 0 i={iph_max}*v(expose)*0.5*(1+tanh((v(pd2)-v(vdda)+v(step2))/5m))

@@ -14,8 +14,9 @@ midcol settling of a full-scale slot
 * amplifier's reset is released, and 1 us before the sample, so that both
 * the reset and the transfer reach their final values. Line 1 is not used,
 * because its column history differs from every later line. Line 2 starts at
-* 9.01 us, line 3 at 15.61 us, and each hold rises 5 ns before the clock edge
-* that it stops.
+* 9.03 us, line 3 at 15.63 us. Each hold rises 5 ns before the clock edge
+* that samples it, and stops the sequencer two clocks later, after its
+* synchroniser.
 vhold hold_src 0 pwl(0 0
 + 11.995u 0 11.996u {vdd_logic} 12.295u {vdd_logic} 12.296u 0
 + 12.495u 0 12.496u {vdd_logic} 12.795u {vdd_logic} 12.796u 0
@@ -43,8 +44,8 @@ xidle bus_s bus_r ibias_sf vdda 0 midcol_idle_columns count=13
 * Expose columns 1 and 2 to a full-scale pixel-node step in every line. Each
 * exposure ends just before its line selects the row, so that lines 2 and 3
 * see the same column history and the same step.
-vexpose expose 0 pwl(0 0 1.55u 0 1.555u 1 2.99u 1 2.995u 0 5.52u 0 5.525u 1 8.99u 1 8.995u 0
-+ 11.52u 0 11.525u 1 15.59u 1 15.595u 0)
+vexpose expose 0 pwl(0 0 1.55u 0 1.555u 1 2.99u 1 2.995u 0 5.54u 0 5.545u 1 8.99u 1 8.995u 0
++ 11.54u 0 11.545u 1 15.59u 1 15.595u 0)
 bph1 pd1 0 i={iph_max}*v(expose)*0.5*(1+tanh((v(pd1)-v(vdda)+{full})/5m))
 bph2 pd2 0 i={iph_max}*v(expose)*0.5*(1+tanh((v(pd2)-v(vdda)+{full})/5m))
 

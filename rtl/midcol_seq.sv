@@ -30,19 +30,19 @@ module midcol_seq #(
 );
 
   // Line phases, in clocks from the line start
-  localparam int SHS_ON     = 20;
-  localparam int SHS_OFF    = 120;
-  localparam int RST_ON     = 121;
-  localparam int RST_OFF    = 151;
-  localparam int SHUTTER_ON = RST_ON;
+  localparam int SHS_ON      = 20;
+  localparam int SHS_OFF     = 120;
+  localparam int RST_ON      = 121;
+  localparam int RST_OFF     = 151;
+  localparam int SHUTTER_ON  = RST_ON;
   localparam int SHUTTER_OFF = RST_OFF;
-  localparam int SHR_ON     = 152;
-  localparam int SHR_OFF    = 249;
-  localparam int ROW_OFF    = 250;
-  localparam int BPGND_ON   = 252;
-  localparam int SLOTS_ON   = 260;
-  localparam int SLOTS_OFF  = SLOTS_ON + SLOTS * SLOT_TICKS;
-  localparam int BPGND_OFF  = SLOTS_OFF + 5;
+  localparam int SHR_ON      = 152;
+  localparam int SHR_OFF     = 249;
+  localparam int ROW_OFF     = 250;
+  localparam int BPGND_ON    = 252;
+  localparam int SLOTS_ON    = 260;
+  localparam int SLOTS_OFF   = SLOTS_ON + SLOTS * SLOT_TICKS;
+  localparam int BPGND_OFF   = SLOTS_OFF + 5;
 
   // Slot events, in clocks from the slot start
   localparam int SEL_ON     = 1;
@@ -59,59 +59,85 @@ module midcol_seq #(
   localparam int START_RST_OFF = 50;
   localparam int START_SEL_OFF = 150;
 
-  localparam int TICK_BITS = $clog2(LINE_TICKS);
-  localparam int SLOT_BITS = $clog2(SLOTS);
-  localparam int STEP_BITS = $clog2(SLOT_TICKS);
+  // The line counts in whole slots, so the start, the line and the first
+  // slot must each be a multiple of SLOT_TICKS
+  localparam int START_SEGMENTS = START_TICKS / SLOT_TICKS;
+  localparam int LINE_SEGMENTS  = LINE_TICKS / SLOT_TICKS;
+  localparam int FIRST_SLOT     = SLOTS_ON / SLOT_TICKS;
 
-  logic                 starting;
-  logic [TICK_BITS-1:0] tick;
-  logic                 in_slots;
-  logic [SLOT_BITS-1:0] slot;
-  logic [STEP_BITS-1:0] step;
-  logic                 armed;
+  localparam int TICK_BITS    = $clog2(LINE_TICKS);
+  localparam int SEGMENT_BITS = $clog2(LINE_SEGMENTS);
+  localparam int SLOT_BITS    = $clog2(SLOTS);
+  localparam int STEP_BITS    = $clog2(SLOT_TICKS);
 
-  // Advance the counters unless held. The step counter runs in 20-clock
-  // steps from reset on, so the slots and the CMFB refresh share it.
+  // Synchronise the release of the reset. Every register below this one is
+  // reset by released, so the reset still acts at once but ends on a clock.
+  logic [1:0] reset_sync;
+  logic       released;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) reset_sync <= '0;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+  end
+
+  assign released = reset_sync[1];
+
+  // Synchronise hold through two registers. They come out of reset held,
+  // so the counters wait for the first hold that has passed both stages.
+  logic [1:0] hold_sync;
+  logic       held;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) hold_sync <= '1;
+    else        hold_sync <= {hold_sync[0], hold};
+  end
+
+  assign held = hold_sync[1];
+
+  // Count the line in 20-clock segments and the step inside each. The slot
+  // and its step are both read from this one counter, so they never disagree.
   // shutter_lines is taken once a line, as the line starts, so that a change
   // never cuts a strobe short. Zero turns the shutter off.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  logic                    starting;
+  logic [SEGMENT_BITS-1:0] segment;
+  logic [STEP_BITS-1:0]    step;
+  logic                    armed;
+  logic                    last_segment;
+
+  assign last_segment = starting ? (segment == SEGMENT_BITS'(START_SEGMENTS - 1))
+                                 : (segment == SEGMENT_BITS'(LINE_SEGMENTS - 1));
+
+  always_ff @(posedge clk or negedge released) begin
+    if (!released) begin
       starting <= 1'b1;
-      tick     <= '0;
-      in_slots <= 1'b0;
-      slot     <= '0;
+      segment  <= '0;
       step     <= '0;
       armed    <= 1'b0;
-    end else if (!hold) begin
-      if (step == STEP_BITS'(SLOT_TICKS - 1)) step <= '0;
-      else step <= step + 1'b1;
-
-      if (starting) begin
-        if (tick == TICK_BITS'(START_TICKS - 1)) begin
+    end else if (!held) begin
+      if (step != STEP_BITS'(SLOT_TICKS - 1)) begin
+        step <= step + 1'b1;
+      end else begin
+        step <= '0;
+        if (last_segment) begin
           starting <= 1'b0;
-          tick     <= '0;
+          segment  <= '0;
           armed    <= (shutter_lines != '0);
         end else begin
-          tick <= tick + 1'b1;
-        end
-      end else begin
-        if (tick == TICK_BITS'(LINE_TICKS - 1)) begin
-          tick  <= '0;
-          armed <= (shutter_lines != '0);
-        end else begin
-          tick <= tick + 1'b1;
-        end
-
-        if (tick == TICK_BITS'(SLOTS_ON - 1)) begin
-          in_slots <= 1'b1;
-          slot     <= '0;
-        end else if (in_slots && step == STEP_BITS'(SLOT_TICKS - 1)) begin
-          if (slot == SLOT_BITS'(SLOTS - 1)) in_slots <= 1'b0;
-          else slot <= slot + 1'b1;
+          segment <= segment + 1'b1;
         end
       end
     end
   end
+
+  // Form the line tick and the slot from the counter
+  logic [TICK_BITS-1:0] tick;
+  logic                 in_slots;
+  logic [SLOT_BITS-1:0] slot;
+
+  assign tick     = TICK_BITS'(segment) * TICK_BITS'(SLOT_TICKS) + TICK_BITS'(step);
+  assign in_slots = !starting && (segment >= SEGMENT_BITS'(FIRST_SLOT))
+                    && (segment < SEGMENT_BITS'(FIRST_SLOT + SLOTS));
+  assign slot     = SLOT_BITS'(segment - SEGMENT_BITS'(FIRST_SLOT));
 
   // Decode the outputs of the present clock
   logic             rst_d, sel_d, shs_d, shr_d, clamp_d, bpgnd_d;
@@ -131,7 +157,7 @@ module midcol_seq #(
     sample_d  = 1'b0;
     shutter_d = 1'b0;
 
-    // Refresh the CMFB once a step
+    // Refresh the CMFB once a segment
     p1_d = (step >= STEP_BITS'(P1_ON)) && (step < STEP_BITS'(P1_OFF));
     p2_d = (step >= STEP_BITS'(P2_ON));
 
@@ -163,8 +189,8 @@ module midcol_seq #(
   end
 
   // Register every output so that no decode glitch reaches a switch
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge released) begin
+    if (!released) begin
       rst     <= 1'b0;
       sel     <= 1'b0;
       ld_en   <= 1'b0;

@@ -5,7 +5,11 @@
 module midcol_seq_tb;
 
   localparam int SLOTS = 16;
-  localparam int LINES = 5;
+  localparam int LINES = 6;
+
+  // Clocks that the reset and hold synchronisers add
+  localparam int RESET_CLOCKS = 2;
+  localparam int HOLD_CLOCKS  = 2;
 
   // Line and slot timing in 10 ns clocks
   localparam int START = 200;
@@ -101,9 +105,15 @@ module midcol_seq_tb;
     return o;
   endfunction
 
+  // Sample hold on each rising edge. The bench never moves hold on an edge,
+  // so each sample is the level that the sequencer's first stage takes.
+  logic [HOLD_CLOCKS+1:0] hold_seen = '0;
+
+  always @(posedge clk) hold_seen <= {hold_seen[HOLD_CLOCKS:0], hold};
+
   // Track effective clocks: a held clock repeats the previous outputs
   int eff = -1;
-  logic hold_seen = 1'b0;
+  int released_clocks = 0;
   logic was_held;
   logic running = 1'b0;
   outputs_t previous;
@@ -131,14 +141,14 @@ module midcol_seq_tb;
     clocks++;
     was_held = 1'b0;
     if (rst_n) begin
-      was_held = hold_seen;
-      if (!running) begin
+      released_clocks++;
+      if (released_clocks == RESET_CLOCKS + 1) begin
         running = 1'b1;
         eff = 0;
-      end else if (!was_held) begin
-        eff++;
+      end else if (running) begin
+        was_held = hold_seen[HOLD_CLOCKS+1];
+        if (!was_held) eff++;
       end
-      hold_seen = hold;
     end
 
     if (running) begin
@@ -252,7 +262,7 @@ module midcol_seq_tb;
   task automatic hold_at(input int line, input int slot, input int step, input int length);
     int target;
     target = START + line * LINE + SLOT0 + slot * SLOT + step;
-    wait (eff == target - 1);
+    wait (eff == target - 1 - HOLD_CLOCKS);
     @(negedge clk) hold = 1'b1;
     repeat (length) @(negedge clk);
     hold = 1'b0;
@@ -261,18 +271,48 @@ module midcol_seq_tb;
 
   // Hold a line at a given clock, for a number of clocks
   task automatic hold_in_line(input int line, input int tick, input int length);
-    wait (eff == START + line * LINE + tick - 1);
+    wait (eff == START + line * LINE + tick - 1 - HOLD_CLOCKS);
     @(negedge clk) hold = 1'b1;
     repeat (length) @(negedge clk);
     hold = 1'b0;
     $display("held line %0d clock %0d for %0d clocks", line, tick, length);
   endtask
 
+  // Raise hold a given time after a rising edge and drop it another time
+  // after a later one, starting at a given effective clock
+  task automatic hold_at_phase(input int at, input realtime rise_ns, input realtime fall_ns,
+                               input int length);
+    wait (eff == at);
+    @(posedge clk) #(rise_ns) hold = 1'b1;
+    repeat (length) @(posedge clk);
+    #(fall_ns) hold = 1'b0;
+  endtask
+
+  // Toggle hold at seeded random times from one effective clock to another.
+  // It starts 0.05 ns after an edge and moves in whole 0.1 ns steps, so no
+  // hold edge lands on a clock edge.
+  int hold_seed = 15;
+  int hold_edges = 0;
+
+  task automatic hold_random(input int from, input int to);
+    wait (eff == from);
+    @(posedge clk) #0.05;
+    while (eff < to) begin
+      #(0.1 * (1 + $unsigned($random(hold_seed)) % 400));
+      hold = ~hold;
+      hold_edges++;
+    end
+    if (hold) begin
+      hold = 1'b0;
+      hold_edges++;
+    end
+  endtask
+
   // Change shutter_lines at a given clock of a line
   task automatic set_shutter(input int line, input int tick, input int lines);
     wait (eff == START + line * LINE + tick);
     @(negedge clk) shutter_lines = 9'(lines);
-    $display("shutter_lines = %0d in line %0d clock %0d", lines, line, tick);
+    $display("shutter_lines set to %0d in line %0d clock %0d", lines, line, tick);
   endtask
 
   initial begin
@@ -295,15 +335,25 @@ module midcol_seq_tb;
     hold_at(1, 5, 3, 50);
     hold_at(2, 9, 15, 100);
 
+    // Step both hold edges through the clock period in 0.25 ns steps, over
+    // the slots of line 3
+    for (int i = 0; i < 40; i++)
+      hold_at_phase(START + 3 * LINE + 250 + 8 * i, 0.125 + 0.25 * i, 9.875 - 0.25 * i, 1 + i % 3);
+    $display("held 40 times with edges stepped through the clock period");
+
+    // Hold at random times through lines 4 and 5
+    hold_random(START + 4 * LINE, START + 6 * LINE - 20);
+    $display("held at random times, %0d hold edges", hold_edges);
+
     wait (eff >= START + LINES * LINE + 2);
     @(negedge clk);
 
     if (rst_pulses_in_start != 1) fail($sformatf("%0d row resets in the start", rst_pulses_in_start));
     if (p1_pulses_in_start != START / SLOT) fail($sformatf("%0d CMFB refreshes in the start", p1_pulses_in_start));
     if (lines_done < LINES - 1) fail($sformatf("only %0d whole lines", lines_done));
-    if (shutter_lines_armed != 4 || shutter_lines_off != 1)
-      fail($sformatf("%0d lines with a shutter strobe and %0d without, want 4 and 1",
-                     shutter_lines_armed, shutter_lines_off));
+    if (shutter_lines_armed != LINES - 1 || shutter_lines_off != 1)
+      fail($sformatf("%0d lines with a shutter strobe and %0d without, want %0d and 1",
+                     shutter_lines_armed, shutter_lines_off, LINES - 1));
     if (table_misses > 0) $display("%0d clocks differ from the tables", table_misses);
 
     $display("lines = %0d", lines_done);

@@ -4,20 +4,28 @@ set -u
 cd "$(dirname "$0")/.."
 out=build/seq
 mkdir -p "$out"
+status=0
 
-# Compile the sequencer and its testbench
-echo "seq: compiling"
-if ! iverilog -g2012 -o "$out/midcol_seq_tb.vvp" rtl/midcol_seq.sv tb/midcol_seq_tb.sv; then
-  echo "seq: compile failed"
-  exit 1
-fi
+# Compile and run one testbench, and pass on its figure, which must be
+# printed exactly once
+run_bench() {
+  local bench=$1 figure=$2
+  echo "seq: compiling $bench"
+  if ! iverilog -g2012 -o "$out/$bench.vvp" rtl/midcol_seq.sv "tb/$bench.sv"; then
+    echo "seq: $bench does not compile"
+    status=1
+    return
+  fi
+  echo "seq: running $bench"
+  vvp -n "$out/$bench.vvp" > "$out/$bench.log" 2>&1
+  cat "$out/$bench.log"
+  if [ "$(grep -c "^$figure = [0-9][0-9]*\$" "$out/$bench.log")" != 1 ]; then
+    echo "seq: $bench did not report $figure"
+    status=1
+  fi
+}
 
-# Run it and pass on its failure count, which must be printed exactly once
-echo "seq: running"
-vvp -n "$out/midcol_seq_tb.vvp" > "$out/midcol_seq_tb.log" 2>&1
-cat "$out/midcol_seq_tb.log"
-count=$(grep -c '^failures = [0-9][0-9]*$' "$out/midcol_seq_tb.log")
-if [ "$count" != 1 ]; then
-  echo "seq: the testbench did not report its failures"
-  exit 1
-fi
+# Check the timing tables with hold at every phase, then the reset
+run_bench midcol_seq_tb failures
+run_bench midcol_seq_reset_tb unknown_outputs
+exit $status

@@ -1,0 +1,3 @@
+* leak
+.temp 85
+.param vdd=3.0

@@ -1,0 +1,3 @@
+* leak
+.temp 27
+.param vdd=3.3

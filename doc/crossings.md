@@ -4,9 +4,10 @@ The crossings that the specification's ranges allow are the corners of benches/c
 
 ## What has run
 
-The level shifter, the amplifier's step and loop benches and the start-up bench ran at all four crossings and met every row there. The loop bench ran with the schematic of the column processor, before the extracted core was listed. Every figure below comes from the schematic.
+Every bench below ran once at all four crossings in one `make crossings` run, on the design with the clip, the shutter, the synchronised sequencer and the sine bench clock, and every row held there. benches/crossings.toml includes signoff/midcol.toml, so the decks that include spice/midcol_colproc.spice (read and loop) simulated the extracted column processor; each of their runs' cells.spice holds Magic's extraction, although signoff's summary line names only the schematic cells. The column processor's own bench probes its followers' currents by schematic device name, so it ran with `--schematic`. The noise estimate keeps the schematic of the core, because it removes each switch from the noise integral by its schematic name. The block benches keep their own timing, which doc/notes/colproc_bench_history.md describes.
 
-The read bench was started at all four crossings on the design with the clip, the shutter and the extracted core, with the Sparse 1.3 solver on a shared machine, and every run stopped at signoff's 30-minute limit, so it gave no figure. The column, column processor, leak and noise benches have not been run at the crossings. The crossings therefore stay open in signoff/pending.
+The lowest and highest figures over the crossings are a read gain of 1.034 to 1.051 V/V with INL at most 0.147 %FS, a read noise estimate of 193 to 254 uV, phase margins of at least 100.6 deg (differential) and 91.4 deg (common mode), and at least 40 lines of integration at ff_rc_high.
+
 
 ## levelshift
 
@@ -18,6 +19,39 @@ Schematic of sky130_fd_sc_hd__buf_2, midcol_levelshift. Log: build/crossings/lev
 | fast_hot_3v0 | 1.7943 | 1.2603 | 6.2312 | 6.3253 | 5.8915 |
 | ss_rc_low | 1.8846 | 1.4986 | 6.2248 | 5.7196 | 4.7287 |
 | ff_rc_high | 1.431 | 1.0836 | 5.7511 | 5.4162 | 5.1527 |
+
+## column
+
+Schematic of midcol_colload, midcol_pixel, midcol_clip. Log: build/crossings/column.log.
+
+| Corner | settle_shs_ns | shs_error_mv |
+|---|---|---|
+| slow_cold_3v6 | 452.49 | 0.002 |
+| fast_hot_3v0 | 295.61 | -0.014 |
+| ss_rc_low | 407.71 | -0.002 |
+| ff_rc_high | 361.57 | -0.012 |
+
+## colproc
+
+Schematic of midcol_colproc. Log: build/crossings/colproc.log.
+
+| Corner | a_sf | gain_col_to_bus | colproc_inl_pct | dark_out_mv |
+|---|---|---|---|---|
+| slow_cold_3v6 | 0.97029 | 0.97413 | 0.041225 | -0.01075 and 13 more |
+| fast_hot_3v0 | 0.96457 | 0.96529 | -0.0037915 | -0.011658 and 13 more |
+| ss_rc_low | 0.97054 | 0.97366 | 0.056694 | -0.010793 and 13 more |
+| ff_rc_high | 0.9663 | 0.9674 | -0.028134 | -0.015693 and 13 more |
+
+## colproc_switch
+
+Schematic of midcol_sh, midcol_dds. Log: build/crossings/colproc_switch.log.
+
+| Corner | samp_r_max_kohm | crowbar_r_max_kohm | sel_r_max_kohm | mirror_vsd_min |
+|---|---|---|---|---|
+| slow_cold_3v6 | 6.6056 | 0.90856 | 0.3275 | 0.41792 |
+| fast_hot_3v0 | 7.5341 | 0.66457 | 0.61231 | 0.77751 |
+| ss_rc_low | 11.686 | 0.58325 | 0.8665 | 0.53209 |
+| ff_rc_high | 5.6577 | 0.89163 | 0.32175 | 0.67433 |
 
 ## chargeamp_step
 
@@ -32,17 +66,17 @@ Schematic of midcol_chargeamp. Log: build/crossings/chargeamp_step.log.
 
 ## loop
 
-Schematic of midcol_chargeamp, midcol_sh, midcol_dds. Log: build/crossings/loop.log.
+Schematic of midcol_chargeamp. Log: build/crossings/loop.log.
 
 | Corner | pm_deg | cm_pm_deg | ocm_error_mv |
 |---|---|---|---|
-| slow_cold_3v6 | 104.22 | 91.858 | -0.10942 |
-| fast_hot_3v0 | 100.39 | 91.362 | 11.981 |
-| ss_rc_low | 100.27 | 91.767 | 6.8126 |
-| ff_rc_high | 103.31 | 91.596 | 5.5105 |
+| slow_cold_3v6 | 104.57 | 91.928 | -0.10942 |
+| fast_hot_3v0 | 100.62 | 91.391 | 11.981 |
+| ss_rc_low | 100.68 | 91.828 | 6.8126 |
+| ff_rc_high | 103.43 | 91.616 | 5.5105 |
 
-- row phase_margin, met on the schematic: 100.272 deg (at least 60) at ss_rc_low; 4 values from 100.27 to 104.22
-- row cm_phase_margin, met on the schematic: 91.3615 deg (at least 60) at fast_hot_3v0; 4 values from 91.362 to 91.858
+- row phase_margin, met on the schematic: 100.616 deg (at least 60) at fast_hot_3v0; 4 values from 100.62 to 104.57
+- row cm_phase_margin, met on the schematic: 91.3907 deg (at least 60) at fast_hot_3v0; 4 values from 91.391 to 91.928
 
 ## startup
 
@@ -56,4 +90,46 @@ Schematic of midcol_chargeamp. Log: build/crossings/startup.log.
 | ff_rc_high | 1 | 0.95994 |
 
 - row startup, met on the schematic: 1 pass (at least 1) at slow_cold_3v6; 4 values from 1 to 1
+
+## leak
+
+Schematic of midcol_pixel. Log: build/crossings/leak.log.
+
+| Corner | dark_fa | node_ff | max_lines |
+|---|---|---|---|
+| slow_cold_3v6 | 0.077629 | 17.581 | 512 |
+| fast_hot_3v0 | 11872 | 15.21 | 42 |
+| ss_rc_low | 0.076761 | 18.502 | 512 |
+| ff_rc_high | 11872 | 14.457 | 40 |
+
+- row dark_integration, met on the schematic: 40 lines (at least 33) at ff_rc_high; 4 values from 40 to 512
+
+## noise
+
+Schematic of midcol_pixel, midcol_colload, midcol_clip, midcol_sh, midcol_dds and 1 more. Log: build/crossings/noise.log.
+
+| Corner | input_uv |
+|---|---|
+| slow_cold_3v6 | 192.72 |
+| fast_hot_3v0 | 253.68 |
+| ss_rc_low | 209.45 |
+| ff_rc_high | 233.34 |
+
+- row read_noise, met on the schematic: 253.684 uV (at most 300) at fast_hot_3v0; 4 values from 192.72 to 253.68
+
+## read
+
+Schematic of sky130_fd_sc_hd__buf_2, midcol_chargeamp, midcol_levelshift, midcol_pixel, midcol_colload and 1 more. Log: build/crossings/read.log.
+
+| Corner | ramp_ok | gain | inl_pct |
+|---|---|---|---|
+| slow_cold_3v6 | 1 | 1.0514 | 0.03683 |
+| fast_hot_3v0 | 1 | 1.0336 | 0.085105 |
+| ss_rc_low | 1 | 1.0495 | 0.12326 |
+| ff_rc_high | 1 | 1.0354 | 0.14702 |
+
+- row function_typ, met on the schematic: 1 pass (at least 1) at slow_cold_3v6; 4 values from 1 to 1
+- row function, met on the schematic: 1 pass (at least 1) at slow_cold_3v6; 4 values from 1 to 1
+- row gain, met on the schematic: 1.05143 V/V (at least 0.85, at most 1.15) at slow_cold_3v6; 4 values from 1.0336 to 1.0514
+- row inl, met on the schematic: 0.147016 %FS (at most 1) at ff_rc_high; 4 values from 0.03683 to 0.14702
 
