@@ -103,13 +103,13 @@ build/netlist/midcol_colproc.spice: build/netlist/midcol_sh.spice build/netlist/
 pex: core all
 	signoff extract signoff/colproc.toml midcol_colproc
 	@for corner in $(CORNERS); do signoff sim signoff/colproc.toml core --corner $$corner || exit 1; done
-	@for corner in $(CORNERS); do signoff sim benches/project.toml read --corner $$corner || exit 1; done
-	signoff sim benches/project.toml fpn --corner typ
-	signoff sim benches/project.toml settle --corner slow_cold
+	@for corner in $(CORNERS); do signoff sim signoff/midcol.toml read --corner $$corner || exit 1; done
+	signoff sim signoff/midcol.toml fpn --corner typ
+	signoff sim signoff/midcol.toml settle --corner slow_cold
 
 # Read the overexposed and bright columns on the extracted core
 bright: all
-	signoff sim benches/project.toml bright --corner slow_cold,fast_hot --at vdd=3.0 -j 2
+	signoff sim signoff/midcol.toml bright --corner slow_cold,fast_hot --at vdd=3.0 -j 2
 
 # Plot the core's layout
 png: core

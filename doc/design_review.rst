@@ -188,21 +188,20 @@ leakage against temperature and an overexposed column beside dark ones.
        through an NMOS follower whose gate comes from a replica on vclamp, so
        every hold node stays above ground after bpgnd.
      - Project rows ``bright_min_hold`` and ``bright_dark_shift`` (bright
-       bench, slow_cold and fast_hot at 3.0 V) in benches/project.toml,
-       outside CI, since the bench does not finish at slow_cold (open).
+       bench, slow_cold and fast_hot at 3.0 V) in CI.
    * - R13
      - The fpn, inl and settling rows were judged only on the schematic,
        and the core's own configuration had no row.
      - serious
-     - layout/midcol_colproc.tcl draws the core, benches/project.toml lists it
-       with its layout, so every chain bench simulates the extraction, and
-       the estimated wire loads are gone. signoff/colproc.toml holds the
-       core's DRC, LVS and its own row. The chain on the extraction runs
-       from benches/project.toml (make pex), not in CI, because it took CI
-       past its 120-minute limit; it stays open in signoff/pending.
+     - layout/midcol_colproc.tcl draws the core, and signoff/midcol.toml
+       lists it with its layout, so every chain bench simulates the
+       extraction, and the estimated wire loads are gone.
+       signoff/colproc.toml holds the core's DRC, LVS and its own row. The
+       extraction made CI too slow until the bench clock became a sine
+       (doc/notes/chain_clock_timestep.md).
      - Row ``dark_offset`` of signoff/colproc.toml at every corner; rows
-       ``fpn``, ``inl``, ``gain`` and ``settling`` on the extracted core
-       through make pex (open, listed in signoff/pending).
+       ``fpn``, ``function``, ``gain``, ``inl``, ``settling`` and ``power``
+       on the extracted core in CI.
    * - R14
      - The idle columns on the bus had no followers, so their trickle
        current pumped each idle follower source to VDDA.
@@ -217,9 +216,13 @@ leakage against temperature and an overexposed column beside dark ones.
        unsynchronised, so a metastable hold edge can split the line and
        slot counters.
      - minor
-     - Open. The synchronisers and the derived slot step come with the
-       sequencer's reset test and flow.
-     - Open; listed in signoff/pending under the sequencer's reset row.
+     - rst_n is released through two registers and hold passes two more,
+       and the slot and its step are read from one line counter, so they
+       cannot disagree (doc/notes/seq_synchronisers.md).
+     - The sequencer testbench steps both hold edges through the clock
+       period in 0.25 ns steps and toggles hold at seeded random times
+       (row ``sequencer_bench``); the reset test (row
+       ``sequencer_reset``) counts unknown outputs after rst_n.
    * - R16
      - Above about 9.5 nA of photocurrent the reset sample itself falls by
        more than half a volt, so a very bright pixel reads below full
@@ -233,15 +236,18 @@ leakage against temperature and an overexposed column beside dark ones.
    * - R17
      - CI took 41 minutes, above its 30-minute aim.
      - minor
-     - Every row stays at full count. The extracted core and the new rows
-       make CI longer, and the real wall time on a clean clone is recorded.
+     - Every row stays at full count. The bench clock became a sine, which
+       halved the run time of every chain deck, and the real wall time on a
+       clean clone is recorded.
      - CI wall time, recorded in README.md.
    * - R18
      - make seq stops at the Icarus bench and never runs the sequencer
        through d_cosim against the transistors.
      - minor
-     - Open. make seq gains the d_cosim run with the sequencer's reset test.
-     - Open; listed in signoff/pending.
+     - make seq runs both Icarus benches, then the fpn bench at typ through
+       d_cosim against the transistors. signoff refuses a chain run whose
+       compiled sequencer is missing (doc/notes/cosim_missing_model.md).
+     - make seq, which make test runs in CI.
 
 Fourth round
 ------------
@@ -287,8 +293,8 @@ hand estimates from the kit's model cards.
    * - C3
      - CI cannot reach 30 minutes with every row at full count.
      - minor
-     - Every row stays in CI at full count, and the real wall time is
-       recorded.
+     - Every row stays in CI at full count, the chain decks run on a sine
+       bench clock, and the real wall time is recorded.
      - CI wall time, recorded in README.md.
    * - C4
      - The shutter reset kicks the column by 10 to 20 fC when it fires
@@ -331,6 +337,13 @@ Departures from the plan
 * The sequencer reaches d_cosim through two output vectors (controls and
   columns), not one, because Icarus under d_cosim hangs on a single 44-bit
   vector (doc/notes/cosim_wide_vector.md).
+* rst_n and hold reach the sequencer through two-register synchronisers.
+  Every line therefore starts two clocks (20 ns) later after the release
+  of rst_n than in the plan, and a hold takes effect two clocks after it
+  is sampled.
+* The bench clock is a 100 MHz sine through 50 Ohm, whose threshold
+  crossings are the clock edges, because a pulse source's corners nearly
+  doubled the run time of every chain deck.
 * The noise estimate keeps the schematic of the column processor, while
   every other chain bench simulates its extraction, because the estimate
   removes each switch from the noise integral by its schematic name.

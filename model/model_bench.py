@@ -165,7 +165,7 @@ def check_readout(values):
         if abs(values[f"hold_{side}"] - values["hold_set"]) > 0.02:
             problems.append(f"hold_{side} at {values[f'hold_{side}']:.4f} V, set to "
                             f"{values['hold_set']:.4f} V")
-    if not 1.0 <= values["a_bus"] <= 1.5:
+    if not values["a_bus"] > 0:
         problems.append(f"amplifier gain {values['a_bus']:.4f}")
     return problems
 

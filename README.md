@@ -1,6 +1,6 @@
 # midcol
 
-midcol is one column readout channel for the image sensor of a telescope guider, on SKY130. Sixteen columns of 3T photodiode pixels share one fully differential charge amplifier. Each column reads its pixel through a p-type source-follower delta double sampling (DDS) stage: the reset and signal samples are shorted through the same pair of followers by a crowbar switch, so the followers' threshold spread cancels and no trim is needed. A SystemVerilog sequencer at 1.8 V runs every switch through level-shifting gate drivers at the analog supply (3.0 to 3.6 V). The column processor (the sample-and-hold and the DDS stage with their switches) is drawn in Magic at the 15 um column pitch. CI signs off its layout in signoff/colproc.toml and simulates the chain on its schematic. benches/project.toml runs the chain on its extraction (make pex), because that takes CI past its time limit.
+midcol is one column readout channel for the image sensor of a telescope guider, on SKY130. Sixteen columns of 3T photodiode pixels share one fully differential charge amplifier. Each column reads its pixel through a p-type source-follower delta double sampling (DDS) stage: the reset and signal samples are shorted through the same pair of followers by a crowbar switch, so the followers' threshold spread cancels and no trim is needed. A SystemVerilog sequencer at 1.8 V runs every switch through level-shifting gate drivers at the analog supply (3.0 to 3.6 V). The column processor (the sample-and-hold and the DDS stage with their switches) is drawn in Magic at the 15 um column pitch. CI signs off its layout in signoff/colproc.toml, and every chain bench in signoff/midcol.toml simulates its extraction. A real-number SystemVerilog model, parameterised from block runs at each corner, carries the records too long for the transistors, such as the photon transfer curve.
 
 ```
  pixel row, 512 rows            x16 columns                                 one per channel
@@ -50,13 +50,18 @@ To build everything from source, run the project's own tests and sign off both c
 | `make netlist` | netlists every xschem leaf cell into build/netlist/ |
 | `make cosim` | compiles the sequencer for d_cosim |
 | `make core` | draws midcol_colproc with layout/midcol_colproc.tcl into build/layout/ and runs Magic's DRC |
-| `make pex` | extracts the core, runs its own bench, then the read, fpn and settle benches on the extraction |
+| `make pex` | extracts the core, runs its own bench at every corner, then the read bench at every corner and the fpn and settle benches on the extraction |
 | `make png` | plots the core's layout into doc/midcol_colproc.png |
-| `make seq` | runs the sequencer's self-checking testbench in Icarus |
+| `make seq` | runs the sequencer's self-checking testbench and its reset test in Icarus, then the fpn bench at typ through d_cosim against the transistors |
+| `make flow` | takes the sequencer through the kit's stock OpenROAD flow on sky130_fd_sc_hd and plots it into doc/midcol_seq_layout.png |
+| `make model` | runs the model bench at typ and leaves the model's parameter file in build/model/ |
+| `make ptc` | draws 64 Poisson frames at eight light levels through the model and recovers the conversion gain |
+| `make datasheet` | writes the tables and plots of doc/datasheet.md from a sign-off run's folders and the photon transfer run |
 | `make typ` | reads the dark-to-saturation ramp at typ |
 | `make corners` | reads the ramp at every corner |
 | `make mc SEED=1` | runs the dark read over 40 mismatch samples at every corner, then the ramp at every corner |
-| `make crossings` | runs the block benches and the read bench once at the corner crossings and writes doc/crossings.md |
+| `make crossings` | runs the block benches and the read bench once at the corner crossings and writes build/crossings/table.md, which doc/crossings.md records |
+| `make bright` | runs the bright bench at slow_cold and fast_hot with 3.0 V |
 | `make unit` | tests the project's own measurement and table scripts |
 | `make test` | all of the above that CI needs, then `signoff run` on each configuration in signoff/ |
 
@@ -99,15 +104,21 @@ These come from the leak bench on the schematic of the pixel (`signoff sim signo
 
 The read_hot bench reads the whole ramp on top of a 0.2 V dark drop at fast_hot, at 3.6 V and at 3.0 V.
 
+## Model and photon transfer
+
+model/midcol_model.sv is a real-number SystemVerilog model of the channel, out = G (v + a2 v^2 + a3 v^3) + offset + o_col[k], with v the pixel-node difference, charge converted to v through the pixel's node capacitance, and o_col a seeded Gaussian offset for each of the sixteen columns. The model bench (model/model_bench.py) takes its parameters from block runs at the corner it is given, each block loaded by its next stage: a DC sweep of the pixel through the column onto C_S with the node capacitance from an AC run, the column processor's transfer and the amplifier's closed-loop gain in the held transfer state, and four mismatched column processors for the offset and its spread. It then reads a ramp through the model in Icarus and three pixel levels through the transistor chain, and prints the model's gain against the chain's (model_gain). The model's own gain is held to the specification's gain limits too (model_transfer_gain), which is the row that the planted C_f fault fails.
+
+`make ptc` draws 64 frames of Poisson charge at eight light levels, with a fixed seed, through the model for each of the sixteen columns, and recovers the conversion gain from the slope of each column's temporal variance against its mean signal. It fails when the recovered gain differs from the model's own by more than the bias that the model's nonlinearity puts on the fit plus four times the slope's predicted estimation error from 64 frames. tests/test_ptc.py checks that a model patched to double its gain is caught and that a frame set cut short of 64 frames fails.
+
 ## Drawn core
 
-layout/midcol_colproc.tcl draws midcol_colproc at the 15 um column pitch, 253 um tall. C_R and C_S are a common-centroid stack of their four 1 pF units (R S S R), the two followers sit side by side in their own wells with dummies, and each switch pair is mirrored about the column centre. signoff/colproc.toml checks its DRC in both decks, its LVS and one row on the core alone (its dark transfer offset). benches/project.toml lists the core with its layout, so every deck that includes spice/midcol_colproc.spice simulates the extraction there (`make pex`, `make bright`). signoff/midcol.toml keeps the schematic of the core, because with the extraction CI ran about 150 minutes against its 120-minute limit. The noise estimate keeps the schematic of the core in both, because it removes each switch from the noise integral by its schematic name. doc/notes/colproc_extraction.md compares the extraction with the estimated loads that it replaced.
+layout/midcol_colproc.tcl draws midcol_colproc at the 15 um column pitch, 253 um tall. C_R and C_S are a common-centroid stack of their four 1 pF units (R S S R), the two followers sit side by side in their own wells with dummies, and each switch pair is mirrored about the column centre. signoff/colproc.toml checks its DRC in both decks, its LVS and one row on the core alone (its dark transfer offset). signoff/midcol.toml lists the core with its layout, so every deck that includes spice/midcol_colproc.spice simulates the extraction (capacitance only, from `signoff extract`). The noise estimate keeps the schematic of the core, because it removes each switch from the noise integral by its schematic name. doc/notes/colproc_extraction.md compares the extraction with the estimated loads that it replaced.
 
 ![midcol_colproc layout](doc/midcol_colproc.png)
 
 ## Sequencer
 
-The sequencer runs from a 100 MHz clock. After rst_n it holds the amplifier in reset for 2 us with the CMFB refreshed every 200 ns, and selects and resets the row once. The CMFB is refreshed on the same 20-clock steps everywhere, so in a slot the refresh falls inside the amplifier's reset. Lines of 6 us follow. hold freezes the sequencer at any clock and keeps every output as it is, which stretches a slot for a settling measurement.
+The sequencer runs from a 100 MHz clock. After rst_n it holds the amplifier in reset for 2 us with the CMFB refreshed every 200 ns, and selects and resets the row once. The CMFB is refreshed on the same 20-clock steps everywhere, so in a slot the refresh falls inside the amplifier's reset. Lines of 6 us follow. hold freezes the sequencer at any clock and keeps every output as it is, which stretches a slot for a settling measurement. rst_n is asserted at once and released through two registers, and hold passes two registers, so the first line starts 20 ns after the release and a hold takes effect two clocks after the edge that samples it.
 
 | Port | Use |
 |---|---|
@@ -142,6 +153,10 @@ The sequencer runs from a 100 MHz clock. After rst_n it holds the amplifier in r
 
 In the chain benches the sequencer runs in Icarus through ngspice's d_cosim, and each output reaches its level shifter through a kit sky130_fd_sc_hd__buf_2 at vdd_logic.
 
+flow/run_flow.sh takes the sequencer through the kit's stock OpenROAD flow on sky130_fd_sc_hd at 100 MHz, through routing and the flow's own KLayout DRC, and times the routed block with OpenSTA at the ss_100C_1v60 and ff_n40C_1v95 Liberty corners with a 5% derate. The flow's `make lvs` fails as installed, so LVS of the sequencer is not run. The flow bench of signoff/midcol.toml prints the slacks and the sum of routing, antenna, DRC, slew and capacitance violations.
+
+![midcol_seq after routing](doc/midcol_seq_layout.png)
+
 ## Benches
 
 | Bench | Circuit | Figures |
@@ -157,8 +172,11 @@ In the chain benches the sequencer runs in Icarus through ngspice's d_cosim, and
 | startup | amplifier and CMFB from a 0 V supply ramp, with sixteen unselected columns on the bus | started |
 | power | the whole channel of sixteen columns, line 1 | total_mw |
 | core | one extracted column processor, dark, into the bus and C_in (signoff/colproc.toml) | dark_out_mv |
+| model | command bench: column, column processor and amplifier block runs, the model in Icarus, and a three-column chain read | gain_error_pct, gain, inl_pct |
+| seq | command bench: the sequencer's self-checking testbench and reset test in Icarus | failures, unknown_outputs |
+| flow | command bench: the sequencer through the stock OpenROAD flow, timed at the slow and fast Liberty corners with a 5% derate | slow_setup_ns, slow_hold_ns, fast_setup_ns, fast_hold_ns, violations |
 
-The chain benches start from a supply ramp with no initial conditions, measure only lines after the start, switch the light off from each rst to the end of SHR (except the bright columns), and refer gain and nonlinearity to the pixel-node difference at the two sampling instants. Block benches for each leaf cell are in benches/blocks/, and benches/crossings.toml runs them at the corner crossings.
+The chain benches start from a supply ramp with no initial conditions, take their 100 MHz clock as a sine through 50 Ohm (doc/notes/chain_clock_timestep.md), measure only lines after the start, switch the light off from each rst to the end of SHR (except the bright columns), and refer gain and nonlinearity to the pixel-node difference at the two sampling instants. Block benches for each leaf cell are in benches/blocks/, and benches/crossings.toml runs them at the corner crossings.
 
 ## Planted faults
 
@@ -166,6 +184,8 @@ The chain benches start from a supply ramp with no initial conditions, measure o
 |---|---|---|
 | The n-side CMFB charge-sharing switches of the amplifier close on p1 instead of p2 | tests/faults/cmfb_share_phase.patch | the cm_phase_margin row, through the loop bench's operating-point check |
 | A reset capacitor unit's bottom plate is tapped to bot_s in the layout | tests/faults/core.patch | LVS of signoff/colproc.toml |
+| The second C_f unit on each side has both plates on the output net, so C_f is one unit | tests/faults/cf_one_unit.patch | the model_transfer_gain row (the model's own gain, from the block runs) |
+| The crowbar closes at slot clock 9, one clock early, on the amplifier's reset release | tests/faults/seq_crowbar_early.patch | the sequencer_bench row |
 
 ## Documents
 

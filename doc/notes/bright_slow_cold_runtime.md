@@ -2,12 +2,12 @@
 
 ## What failed
 
-The bright bench (benches/bright.sp) ran to the end at fast_hot with 3.0 V in about 25 minutes on a shared machine, but at slow_cold it stopped at signoff's time limit twice, at 30 and then at 60 minutes, on the schematic core. Its three rows (bright_min_hold, bright_dark_shift, bright_margin) therefore have no slow_cold figure, and they stand in signoff/pending.
+The bright bench (benches/bright.sp) ran to the end at fast_hot with 3.0 V in about 25 minutes on a shared machine, but at slow_cold it stopped at signoff's time limit twice, at 30 and then at 60 minutes, on the schematic core.
 
 ## Cause
 
-Not found. The fpn bench, which uses the same column with the clip in it, takes 7.4 minutes at slow_cold with the clip and 7.0 minutes without it (nominal runs, extracted core, same machine load), so the clip alone does not slow a dark column at slow_cold. The bright bench differs in its overexposed and bright columns, whose pixel nodes rest near 0.1 V where the bench light fades out (doc/notes/bright_light_stop.md), and in the clip and the reset-sample clamp carrying current there. A time step held small by one of those nodes at slow_cold is the likely cause, and it has not been confirmed.
+A run of the slow_cold deck cut to its first 0.6 us did not finish in 10 minutes. Its log showed the time step near 6 fs from 4.3 ns on, while VDDA was still a few tens of millivolts. The two bright sources were lit from 0 s, unlike every other light source of the chain benches, and at slow_cold their pixel nodes, not yet reset, sat where the sources fade out while the supplies ramped. With the bright sources gated off, the same 0.8 us ran in 94 s.
 
 ## Fix
 
-Open. The bench keeps a limit of 40 minutes, and its rows stand in benches/project.toml, outside CI (make bright), until the cause is found.
+The bright pixels are lit at 0.6 us, once the supplies are up and before the start's row reset, and stay lit through the whole line as before. The bench then ran at slow_cold and at fast_hot with 3.0 V in about 13 minutes each, on the extracted core with the sine bench clock, and met its three rows at both (`signoff sim signoff/midcol.toml bright --corner slow_cold,fast_hot --at vdd=3.0 -j 2`): lowest hold node 0.062 and 0.077 V, largest dark shift 0.0029 mV, bright margin at least 94.1 mV. The rows are back in signoff/midcol.toml.
