@@ -155,7 +155,8 @@ test: all unit seq
 		echo "signoff run $$config"; \
 		signoff run $$config || status=1; \
 	done; \
-	echo "Pending items (signoff/pending):"; cat signoff/pending; \
+	echo "Pending items (signoff/pending):"; \
+	if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi; \
 	exit $$status
 
 clean:

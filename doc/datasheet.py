@@ -17,7 +17,8 @@ import results_table  # noqa: E402
 SCRIPT = "doc/datasheet.py"
 
 # Netlist words of values.csv and what the datasheet calls them
-SOURCES = {"schematic": "schematic", "layout": "extracted", "extracted": "extracted", "model": "model"}
+SOURCES = {"schematic": "schematic", "layout": "extracted", "extracted": "extracted", "model": "model",
+           "configured": "logic"}
 
 # Sequencer clock, 100 MHz
 CLOCK_NS = 10
@@ -137,6 +138,27 @@ def source_of(netlist, path):
         raise DatasheetError(f"{relative(path)}: unknown netlist {error.args[0]!r}")
 
 
+EXTRACTION_MARK = "extracted by Magic"
+
+
+def simulated_source(run, bench, source):
+    """Correct a 'schematic' label where the bench's runs simulated an extraction.
+
+    signoff labels every row of a configuration of kind models 'schematic',
+    also where a listed layout put its extraction into the run's cells, so
+    each run's cells.spice is read for the extraction's title line.
+    """
+    if source != "schematic":
+        return source
+    cells = sorted((Path(run) / "spec" / bench).glob("*/cells.spice"))
+    extracted = any(EXTRACTION_MARK in path.read_text() for path in cells)
+
+    # Label the model bench's figures as the model's, with its block runs' netlist
+    if bench == "model":
+        return "model, from extracted block runs" if extracted else "model, from schematic block runs"
+    return "extracted" if extracted else source
+
+
 def run_values(run):
     """Rows of one run's own spec/values.csv."""
     path = Path(run) / "spec" / "values.csv"
@@ -155,10 +177,18 @@ def bench_source(run, bench, specs):
         if spec and spec["figure"].split(".")[0] == bench:
             for _, netlist in entry["corners"].values():
                 if netlist:
-                    sources.add(source_of(netlist, path))
+                    sources.add(simulated_source(run, bench, source_of(netlist, path)))
     if not sources:
         raise DatasheetError(f"{relative(path)}: no row of the {bench} bench says its netlist")
     return ", ".join(sorted(sources))
+
+
+def short(value):
+    """A figure to five significant digits."""
+    try:
+        return f"{float(value):.5g}"
+    except (TypeError, ValueError):
+        return str(value)
 
 
 def results_rows(values_paths, specs):
@@ -174,9 +204,10 @@ def results_rows(values_paths, specs):
             if name not in specs:
                 raise DatasheetError(f"{relative(path)}: row {name} is in no configuration")
             spec = specs[name]
-            figures = ", ".join(f"{where} {value}" for where, (value, _) in entry["corners"].items())
-            sources = source_of(",".join(netlist for _, netlist in entry["corners"].values()), path)
+            figures = ", ".join(f"{where} {short(value)}" for where, (value, _) in entry["corners"].items())
             bench = spec["figure"].split(".")[0]
+            sources = simulated_source(Path(path).parent.parent, bench,
+                                       source_of(",".join(netlist for _, netlist in entry["corners"].values()), path))
             lines.append(f"| {name} | {limit_text(spec)} | {entry['unit']} | {figures} | {sources} "
                          f"| {bench} bench, `{run}` |")
     return "\n".join(lines)
@@ -681,8 +712,7 @@ def parser():
     options.add_argument("--ptc", type=Path, required=True, help="folder of the photon transfer run (ptc.txt)")
     options.add_argument("--doc", type=Path, default=ROOT / "doc", help="folder of datasheet.md and the plots")
     options.add_argument("--config", type=Path, action="append",
-                         help="configurations whose [[spec]] rows the tables name (default: signoff/ and "
-                              "benches/project.toml)")
+                         help="configurations whose [[spec]] rows the tables name (default: those in signoff/)")
     options.add_argument("--limits", type=Path, default=ROOT / "signoff" / "midcol.limits.toml")
     options.add_argument("--rtl", type=Path, default=ROOT / "rtl" / "midcol_seq.sv")
     options.add_argument("--channel", type=Path, default=ROOT / "spice" / "midcol_channel.spice")
@@ -692,8 +722,7 @@ def parser():
 def main(argv):
     arguments = parser().parse_args(argv)
     if not arguments.config:
-        arguments.config = [ROOT / "signoff" / "midcol.toml", ROOT / "signoff" / "colproc.toml",
-                            ROOT / "benches" / "project.toml"]
+        arguments.config = [ROOT / "signoff" / "midcol.toml", ROOT / "signoff" / "colproc.toml"]
     try:
         failures = build(arguments)
     except DatasheetError as error:

@@ -232,7 +232,9 @@ leakage against temperature and an overexposed column beside dark ones.
        about 0.2 V of its reset level during SHR, so a brighter pixel no
        longer reads dark.
      - Project row ``bright_margin`` (bright bench at 10 and 100 times the
-       full-scale rate of a two-line integration).
+       full-scale rate of a two-line integration, in CI). The datasheet's
+       Bright light section states the limit without the clamp and the
+       light levels that were simulated.
    * - R17
      - CI took 41 minutes, above its 30-minute aim.
      - minor

@@ -31,12 +31,21 @@ def arguments(doc, **changes):
 
 class ResultsTest(unittest.TestCase):
 
+    def test_extraction_in_the_cells_overrides_a_schematic_label(self):
+        run = CASES / "ds_extracted"
+        self.assertEqual(datasheet.simulated_source(run, "read", "schematic"), "extracted")
+        self.assertEqual(datasheet.simulated_source(run, "leak", "schematic"), "schematic")
+        self.assertEqual(datasheet.simulated_source(run, "noise", "schematic"), "schematic")
+        self.assertEqual(datasheet.simulated_source(run, "leak", "extracted"), "extracted")
+        self.assertEqual(datasheet.simulated_source(run, "model", "schematic"), "model, from extracted block runs")
+        self.assertEqual(datasheet.source_of("configured", run), "logic")
+
     def test_rows_name_limit_source_and_run(self):
         text = datasheet.results_rows([RUN / "spec" / "values.csv"], SPECS)
         print(text)
         self.assertIn("| gain | 0.85 to 1.15 | V/V | typ 1.05, slow_cold 1.051 | extracted, schematic "
                       "| read bench, `tests/cases/ds_run` |", text)
-        self.assertIn("| dark_integration | at least 33 | lines | typ 512.0, fast_hot vdd=3.0 42.0 | schematic "
+        self.assertIn("| dark_integration | at least 33 | lines | typ 512, fast_hot vdd=3.0 42 | schematic "
                       "| leak bench, `tests/cases/ds_run` |", text)
         self.assertIn("| settling | at most 200 | ns | slow_cold 207.2 |", text)
 

@@ -1,0 +1,3 @@
+* midcol_pixel
+.subckt midcol_pixel pd vss
+.ends

@@ -1,0 +1,3 @@
+* midcol_colproc, extracted by Magic
+.subckt midcol_colproc col vss
+.ends

@@ -14,26 +14,34 @@ midcol is one column readout channel for the image sensor of a telescope guider,
 
 ## Results
 
-The table gives the figures measured while this design was built, each with the run that made it and its netlist. "Extracted" means that the column processor is its extracted layout and every other block is its schematic. The corners are those of signoff/midcol.limits.toml: typ (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C) and fast_hot (ff, 3.6 V, 85 C). The CI run's report (build/signoff/midcol/report.json and spec/values.csv) is the sign-off record, and `python3 benches/results_table.py build/signoff/midcol/spec/values.csv build/signoff/colproc/spec/values.csv` prints its rows.
+Every figure below comes from one run of `make test` (CI) on a clean clone of commit e08bbbc, on 8 cores, which ended SIGNOFF PASS on both configurations in 3779 s. "Extracted" means that the column processor is its extracted layout (capacitance only) and every other block is its schematic; each chain run's cells.spice holds Magic's extraction, although signoff's own tables label every row of a configuration of kind models "schematic". The corners are those of signoff/midcol.limits.toml: typ (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C) and fast_hot (ff, 3.6 V, 85 C). doc/datasheet.md has the same table, written by doc/datasheet.py from that run, and `python3 benches/results_table.py build/signoff/midcol/spec/values.csv build/signoff/colproc/spec/values.csv` prints the rows of any run.
 
-| Row | Limit | Figures | Netlist | Run |
-|---|---|---|---|---|
-| Ramp read (ramp_ok), gain, INL | 1, 0.85 to 1.15 V/V, 1 %FS | typ 1, 1.048, 0.075; slow_cold 1, 1.051, 0.095; fast_hot at 3.0 V 1, 1.037, 0.073 | schematic core, with the clip | read bench, `signoff sim`, before the core was listed |
-| Hot ramp read on a 0.2 V dark drop | as above | fast_hot 1, 1.044, 0.039; fast_hot at 3.0 V 1, 1.034, 0.139 | schematic core, with the clip | read_hot bench, `signoff sim` |
-| Ramp read (ramp_ok), gain, INL | 1, 0.85 to 1.15 V/V, 1 %FS | typ 1, 1.046, 0.117; slow_cold 1, 1.048, 0.118; fast_hot 1, 1.039, 0.202 | extracted | read bench, in a clean-clone CI run on the extraction that was stopped part-way |
-| Fixed-pattern noise, sigma of dark reads | 1.0 mV (stretch 0.5) | typ 0.280 over 40 samples; slow_cold 0.375 over the first 22 | extracted | fpn bench, the same stopped CI run |
-| Settling after a dark and after a full-scale column | 200 ns | slow_cold 167.0, 163.7 | extracted | settle bench, `signoff sim` |
-| Read noise, an estimate from .noise plus sampled kT/C | 300 uV | typ 218.7 | schematic core | noise bench, `signoff sim` |
-| Phase margin, differential and common mode | 60 deg | typ 102.5, 91.6 | extracted | loop bench, `signoff sim` |
-| Core's dark transfer offset | 1.0 mV | typ -0.212, slow_cold -0.167, fast_hot -0.258 | extracted | core bench, `signoff run signoff/colproc.toml` |
-| Bright light: lowest hold node, dark shift, bright margin | 0 V, 0.1 mV, 0 mV | fast_hot at 3.0 V 0.035 V, 0.00024 mV, 155.7 mV; slow_cold not measured | schematic core | bright bench, `signoff sim` |
-| Power of sixteen columns and the amplifier | 4.4 mW | not measured on this design | | power bench |
+| Row | Limit | typ | slow_cold | fast_hot | Netlist |
+|---|---|---|---|---|---|
+| Ramp read (function) | pass | pass | pass | pass | extracted |
+| Gain, pixel node to output | 0.85 to 1.15 V/V | 1.046 | 1.048 | 1.039 | extracted |
+| INL over a 1.0 V swing | 1 %FS | 0.117 | 0.118 | 0.202 | extracted |
+| Fixed-pattern noise, sigma of 40 samples | 1.0 mV (stretch 0.5) | 0.339 | 0.314 | 0.348 | extracted |
+| Settling after a dark and after a full-scale column | 200 ns | | 166.9, 163.3 | | extracted |
+| Power of sixteen columns and the amplifier | 4.4 mW | 3.39 | | | extracted |
+| Read noise, an estimate from .noise plus sampled kT/C | 300 uV | 218.7 | 194.2 | 252.3 | schematic core |
+| Phase margin, differential and common mode | 60 deg | 102.5, 91.6 | 103.4, 92.8 | 100.6, 90.9 | extracted |
+| Start-up from a 0 V supply ramp | pass | pass | pass | pass | schematic |
+| Model gain against the transistor chain | 1 % | 0.031 | 0.188 | 0.219 | model, extracted block runs |
+| Model's own gain | 0.85 to 1.15 V/V | 1.043 | 1.045 | 1.037 | model, extracted block runs |
+| Longest integration within a 0.2 V dark drop | 33 lines | 512 | 512 | 40 | schematic pixel |
+| Hot read on a 0.2 V dark drop: gain, INL (at 3.6 V; at 3.0 V) | as above | | | 1.041, 0.138; 1.030, 0.429 | extracted |
+| Bright light at 3.0 V: lowest hold node, dark shift, bright margin | 0 V, 0.1 mV, 0 mV | | 0.062 V, 0.0002 mV, 94.1 mV | 0.077 V, 0.0029 mV, 156.7 mV | extracted |
+| Core's dark transfer offset (signoff/colproc.toml) | 1.0 mV | -0.212 | -0.167 | -0.258 | extracted |
+| Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, Icarus |
+| Sequencer slack, setup and hold, slow and fast Liberty, 5% derate | 0 ns | slow 3.155, 0.487; fast 7.132, 0.108 | | | logic, routed |
+| Sequencer routing, antenna, DRC, slew and cap violations | 0 | 0 | | | logic, routed |
 
-The first cut's figures, all on the schematic and all met, are in the git history of this file. signoff/pending lists every row and part that is not met or not built, with its reason, and `make test` prints it.
+The core's DRC is clean in both decks and its LVS matches. All four planted faults were caught in that run. signoff/pending, which `make test` prints, is empty: every row of the specification is met and every part of it is built. The corner crossings (doc/crossings.md) were run once, outside CI.
 
 ## Running
 
-You need the sign-off command `signoff`, which is installed on the machine and is the project's sign-off. It judges what the project has built, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. You also need ngspice with XSPICE and d_cosim, xschem, Magic, Icarus Verilog, Python 3 and the SKY130 kit under `$PDK_ROOT`.
+You need the sign-off command `signoff`, which is installed on the machine and is the project's sign-off. It judges what the project has built, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. You also need ngspice with XSPICE and d_cosim, xschem, Magic, Netgen, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, KLayout, Python 3 with matplotlib (.ci/run installs it) and the SKY130 kit under `$PDK_ROOT`.
 
 To draw the core and read the ramp at the typical corner (about 15 minutes):
 
@@ -43,7 +51,7 @@ To build everything from source, run the project's own tests and sign off both c
 
     make test
 
-`make test` is what CI runs (.ci/run). CI takes far longer than the 30 minutes that it aims at. signoff queues the settle and power runs after the 120 mismatch samples of the fpn bench, which take about 5 minutes each on one core, so the settle run forms the tail. With the extracted core a clean-clone run had dispatched 70 of the 120 samples after 62 minutes, so the chain runs on the schematic core in CI. The heavy transient decks use the KLU solver, which ran the fpn deck in 4.2 minutes against 5.3 with Sparse 1.3, with dark outputs 18 uV apart.
+`make test` is what CI runs (.ci/run). On a clean clone on 8 cores it took 3779 s (63 minutes), about twice the 30 minutes that it aims at, with every row at full count. The build, the unit tests, make seq and signoff/colproc.toml take about 5 minutes. signoff/midcol.toml's rows took 2824 s: the 120 mismatch samples of the fpn bench, about 1.7 minutes each on one core, fill the 8 cores for about 25 minutes, and the single runs queued after them form the tail: power (16 minutes at typ), settle (14), read and read_hot (13 each) and bright (11 to 12). Its three planted faults took another 819 s, most of it the model bench rerun at three corners for the C_f fault. The chain decks take their clock as a sine, which halved their run time (doc/notes/chain_clock_timestep.md), and the heavy transient decks use the KLU solver.
 
 | Target | What it does |
 |---|---|
@@ -189,4 +197,4 @@ The chain benches start from a supply ramp with no initial conditions, take thei
 
 ## Documents
 
-doc/design_review.rst holds the review of the plan and of each cut, with the test that covers each finding. doc/crossings.md records the corner crossings. doc/notes/ holds a short note on each design failure met so far, with its cause and fix.
+doc/datasheet.md is the user's guide to the channel, with its pins, timing, operating conditions, integration limits and the results of the CI run, written by doc/datasheet.py (`make datasheet`). doc/design_review.rst holds the review of the plan and of each cut, with the test that covers each finding. doc/crossings.md records the corner crossings. doc/notes/ holds a short note on each design failure met so far, with its cause and fix.
