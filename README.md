@@ -51,7 +51,7 @@ To build everything from source, run the project's own tests and sign off both c
 
     make test
 
-`make test` is what CI runs (.ci/run). On a clean clone on 8 cores it took 3779 s (63 minutes), about twice the 30 minutes that it aims at, with every row at full count. The build, the unit tests, make seq and signoff/colproc.toml take about 5 minutes. signoff/midcol.toml's rows took 2824 s: the 120 mismatch samples of the fpn bench, about 1.7 minutes each on one core, fill the 8 cores for about 25 minutes, and the single runs queued after them form the tail: power (16 minutes at typ), settle (14), read and read_hot (13 each) and bright (11 to 12). Its three planted faults took another 819 s, most of it the model bench rerun at three corners for the C_f fault. The chain decks take their clock as a sine, which halved their run time (doc/notes/chain_clock_timestep.md), and the heavy transient decks use the KLU solver.
+`make test` is what CI runs (.ci/run). On a clean clone on 8 cores it took 3779 s (63 minutes), and 3841 s on the next commit, which changed only documents and the datasheet script and gave the same figures, about twice the 30 minutes that it aims at, with every row at full count. The build, the unit tests, make seq and signoff/colproc.toml take about 5 minutes. signoff/midcol.toml's rows took 2824 s: the 120 mismatch samples of the fpn bench, about 1.7 minutes each on one core, fill the 8 cores for about 25 minutes, and the single runs queued after them form the tail: power (16 minutes at typ), settle (14), read and read_hot (13 each) and bright (11 to 12). Its three planted faults took another 819 s, most of it the model bench rerun at three corners for the C_f fault. The chain decks take their clock as a sine, which halved their run time (doc/notes/chain_clock_timestep.md), and the heavy transient decks use the KLU solver.
 
 | Target | What it does |
 |---|---|
