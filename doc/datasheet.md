@@ -221,7 +221,7 @@ The specification's row dark_integration holds the fast_hot figure to at least 3
 
 A guider sees stars far brighter than full scale, and two circuits in each column's clip (midcol_clip) act only then. The clip holds the column above vclamp plus 0.11 to 0.12 V, so after the bottom plates go to ground no hold node falls below 0 V. During SHR a PMOS follower, auto-zeroed on the column while the row is in reset, keeps the column within about 0.2 V of its reset level, so a pixel brighter than full scale reads at or above the full-scale read. The clamp lowers every reset sample by 5 to 9 mV, an offset common to every read.
 
-Without the clamp, a pixel lit by more than about 9.5 nA (about 1800 times the rate that fills it in a whole frame) would lose more than half a volt from its reset sample between the end of rst and the close of SHR, and would read below full scale. The bright bench reads columns lit through the whole line at 10 and 100 times the full-scale rate of a two-line integration (13 nA and 130 nA). Brighter light has not been simulated. CI runs the bench at slow_cold and at fast_hot with 3.0 V, where the clip's window is narrowest, and its rows are in the results table below: the lowest hold node of any column, the largest shift of a dark read after the bright columns, and the margin of the bright reads over a full-scale read.
+Without the clamp, by a hand estimate of the design review (finding R16 of doc/design_review.rst, not a simulation), a pixel lit by more than about 9.5 nA (about 1800 times the rate that fills it in a whole frame) would lose more than half a volt from its reset sample between the end of rst and the close of SHR, and would read below full scale. The bright bench reads columns lit through the whole line at 10 and 100 times the full-scale rate of a two-line integration (13 nA and 130 nA). Brighter light has not been simulated. CI runs the bench at slow_cold and at fast_hot with 3.0 V, where the clip's window is narrowest, and its rows are in the results table below: the lowest hold node of any column, the largest shift of a dark read after the bright columns, and the margin of the bright reads over a full-scale read.
 
 ## Layout
 

@@ -2,7 +2,7 @@
 
 ## What failed
 
-The chain benches took far longer than their circuits suggest. One nominal run of the fpn deck at typ (one column, 5.85 us) took 79 s on an idle core, with 30,123 accepted and 5,744 rejected time points, a median step of 45 ps. About 385 points fell in every 100 ns, even before the sequencer was released from reset.
+The chain benches took far longer than their circuits suggest. One nominal run of the fpn deck at typ (one column, 5.85 us, schematic core, the deck that `signoff sim` wrote run again in plain ngspice with `rusage all`) took 79 s on an idle core, with 30,123 accepted and 5,744 rejected time points, a median step of 45 ps. About 385 points fell in every 100 ns, even before the sequencer was released from reset.
 
 ## Cause
 
