@@ -13,9 +13,9 @@ NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 RTL := rtl/midcol_seq.sv
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist cosim seq flow typ corners mc core pex png crossings bright model ptc datasheet unit test clean
+.PHONY: all netlist cosim seq flow typ corners mc layout core pex png crossings bright model ptc datasheet unit test clean
 
-all: netlist cosim core
+all: netlist cosim layout
 
 netlist: $(NETLISTS)
 
@@ -37,7 +37,7 @@ build/seq/midcol_seq_cosim.vvp: $(RTL) rtl/midcol_seq_cosim.sv
 	@iverilog -g2012 -Wall -o $@ $^
 
 # Run the sequencer's testbenches, then the dark read at typ through d_cosim
-seq: netlist cosim core
+seq: netlist cosim layout
 	@tb/run_seq.sh
 	@grep -q '^failures = 0$$' build/seq/midcol_seq_tb.log
 	@grep -q '^unknown_outputs = 0$$' build/seq/midcol_seq_reset_tb.log
@@ -87,13 +87,24 @@ datasheet:
 		--read $(DATASHEET_RUN) --settle $(DATASHEET_RUN) --noise $(DATASHEET_RUN) --power $(DATASHEET_RUN) \
 		--leak $(DATASHEET_RUN) --leak build/datasheet/leak_temp --leak build/datasheet/leak_3v0 --ptc $(PTC_RUN)
 
-# Draw the column processor and check it with Magic's full rules
-core: build/netlist/midcol_colproc.spice
+# Draw every cell that has a layout script, and check it with Magic's full rules
+LAYOUT_SCRIPTS := $(wildcard layout/midcol_*.tcl)
+LAYOUT_CELLS := $(patsubst layout/%.tcl,%,$(LAYOUT_SCRIPTS))
+LAYOUTS := $(patsubst %,build/layout/%.gds,$(LAYOUT_CELLS))
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl build/netlist/%.spice
 	@mkdir -p build/layout
-	@echo "draw midcol_colproc"
-	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/midcol_colproc.tcl > build/layout/midcol_colproc.log 2>&1 \
-		|| { sed -n '/^drc errors/,$$p' build/layout/midcol_colproc.log; echo "core: drawing or DRC failed"; exit 1; }
-	@grep '^midcol_colproc:\|^drc errors' build/layout/midcol_colproc.log
+	@echo "draw $*"
+	@rm -f $@
+	@magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 \
+		|| { sed -n '/^drc errors/,$$p' build/layout/$*.log; echo "$*: drawing or DRC failed"; exit 1; }
+	@grep "^$*:\|^drc errors" build/layout/$*.log
+	@test -s $@ || { echo "$*: no GDS written"; exit 1; }
+
+# Draw the column processor alone
+core: build/layout/midcol_colproc.gds
 
 # Netlist the core's schematic with both of its leaf cells
 build/netlist/midcol_colproc.spice: build/netlist/midcol_sh.spice build/netlist/midcol_dds.spice spice/midcol_colproc.spice
@@ -111,10 +122,11 @@ pex: core all
 bright: all
 	signoff sim signoff/midcol.toml bright --corner slow_cold,fast_hot --at vdd=3.0 -j 2
 
-# Plot the core's layout
-png: core
-	@echo "plot midcol_colproc"
-	@$(PYTHON_EXE) layout/plot_layout.py build/layout/midcol_colproc.gds doc/midcol_colproc.png
+# Plot every drawn cell into doc/
+png: layout
+	@for cell in $(LAYOUT_CELLS); do \
+		$(PYTHON_EXE) layout/plot_layout.py build/layout/$$cell.gds doc/$$cell.png || exit 1; \
+	done
 
 # Run the block benches and the read bench once at the corner crossings, and record them
 CROSSINGS := slow_cold_3v6,fast_hot_3v0,ss_rc_low,ff_rc_high

@@ -68,6 +68,7 @@ option reltol=1e-4
 option klu
 save out_p out_n shs shr bpgnd sample vdda pd6 x0.xproc.hold_s x0.xproc.hold_r x1.xproc.hold_s x1.xproc.hold_r x2.xproc.hold_s x2.xproc.hold_r x3.xproc.hold_s x3.xproc.hold_r x4.xproc.hold_s x4.xproc.hold_r x5.xproc.hold_s x5.xproc.hold_r x6.xproc.hold_s x6.xproc.hold_r
 tran 0.2n 7.05u 0 1n
+rusage all > rusage.txt
 
 * Find line 1's bottom-plate switch and its sampling edges
 let half = v(vdda)[length(v(vdda))-1]/2

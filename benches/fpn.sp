@@ -34,6 +34,7 @@ option reltol=1e-4
 option klu
 save pd0 out_p out_n shs shr sample vdda
 tran 0.2n 5.85u 0 1n
+rusage all > rusage.txt
 
 * Take the dark output at the falling edge of sample in slot 0 of line 1
 let vout = v(out_p) - v(out_n)

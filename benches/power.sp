@@ -90,6 +90,7 @@ set xtrtol=7
 option klu
 save vdda vdd_logic i(vdda) i(vlogic) sel_b
 tran 0.2n 9.1u 0 1n
+rusage all > rusage.txt
 
 * Average both supplies over line 1, from one row select to the next
 let half = v(vdda)[length(v(vdda))-1]/2

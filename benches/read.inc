@@ -65,6 +65,7 @@ option reltol=1e-4
 option klu
 save pd0 pd1 pd2 pd3 out_p out_n shs shr sample vdda shut_far x0.pd_wait
 tran 0.2n 12.45u 0 1n
+rusage all > rusage.txt
 
 * Take the pixel node at the opening of SHS and SHR in each line
 let half = v(vdda)[length(v(vdda))-1]/2

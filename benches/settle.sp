@@ -64,6 +64,7 @@ option reltol=1e-4
 option klu
 save pd1 pd2 out_p out_n shs shr sample vdda bus_s bus_r xamp.in_s xamp.in_r
 tran 0.2n 21.45u 0 1n
+rusage all > rusage.txt
 
 * Find the slots from the sample strobe, whose falling edge ends a slot. In
 * line 2 the held slots end 500 ns after they start.

@@ -1,4 +1,4 @@
-"""Plot the column processor layout"""
+"""Plot a drawn cell"""
 
 import sys
 
@@ -20,15 +20,22 @@ LAYERS = [
 ]
 
 
-def main(gds_path, png_path, width=2400, height=200):
+def main(gds_path, png_path):
     print(f"plot {gds_path}")
     layout = db.Layout()
     layout.read(gds_path)
     top = layout.top_cell()
+    box = top.bbox()
 
-    # Turn the tall column on its side so that it fits a page
+    # Turn a tall cell on its side so that it fits a page, and size the
+    # picture to the cell's outline
+    turn = box.height() > 2 * box.width()
+    long_side, short_side = (box.height(), box.width()) if turn else (box.width(), box.height())
+    width = 2400 if long_side > 6 * short_side else 1200
+    height = max(200, min(1200, round(width * short_side / long_side)))
     view_cell = layout.create_cell("view")
-    view_cell.insert(db.CellInstArray(top.cell_index(), db.Trans(db.Trans.R90, 0, 0)))
+    rotation = db.Trans.R90 if turn else db.Trans.R0
+    view_cell.insert(db.CellInstArray(top.cell_index(), db.Trans(rotation, 0, 0)))
 
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")

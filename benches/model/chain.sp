@@ -44,6 +44,7 @@ option reltol=1e-4
 option klu
 save pd0 pd1 pd2 out_p out_n shs shr sample vdda
 tran 0.2n 6.25u 0 1n
+rusage all > rusage.txt
 
 * Take the pixel node at the opening of SHS and SHR
 let half = v(vdda)[length(v(vdda))-1]/2
