@@ -10,6 +10,8 @@ import sys
 import time
 from pathlib import Path
 
+import numpy
+
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 MODEL = ROOT / "model"
@@ -42,35 +44,16 @@ class ModelError(Exception):
     pass
 
 
-def solve(matrix, vector):
-    """Solve a small linear system by Gaussian elimination with pivoting."""
-    size = len(vector)
-    rows = [list(row) + [value] for row, value in zip(matrix, vector)]
-    for column in range(size):
-        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
-        if abs(rows[pivot][column]) < 1e-300:
-            raise ModelError("singular fit")
-        rows[column], rows[pivot] = rows[pivot], rows[column]
-        for row in range(column + 1, size):
-            factor = rows[row][column] / rows[column][column]
-            for index in range(column, size + 1):
-                rows[row][index] -= factor * rows[column][index]
-    result = [0.0] * size
-    for row in reversed(range(size)):
-        total = rows[row][size] - sum(rows[row][index] * result[index]
-                                      for index in range(row + 1, size))
-        result[row] = total / rows[row][row]
-    return result
-
-
 def fit_odd_cubic(xs, ys):
     """Least-squares y = c1 x + c2 x^2 + c3 x^3, through the origin."""
     if len(xs) != len(ys) or len(xs) < 4:
         raise ModelError(f"a cubic fit needs four points or more, got {len(xs)}")
-    powers = (1, 2, 3)
-    matrix = [[sum(x ** (i + j) for x in xs) for j in powers] for i in powers]
-    vector = [sum(y * x ** i for x, y in zip(xs, ys)) for i in powers]
-    return solve(matrix, vector)
+    x = numpy.asarray(xs, dtype=float)
+    design = numpy.column_stack((x, x ** 2, x ** 3))
+    coefficients, _, rank, _ = numpy.linalg.lstsq(design, numpy.asarray(ys, dtype=float), rcond=None)
+    if rank < 3:
+        raise ModelError("singular fit")
+    return [float(c) for c in coefficients]
 
 
 def cubic(coefficients, x):

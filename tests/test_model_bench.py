@@ -20,6 +20,11 @@ class FitTest(unittest.TestCase):
         self.assertAlmostEqual(c2, -0.02, places=9)
         self.assertAlmostEqual(c3, 0.005, places=9)
 
+    def test_repeated_point_fails(self):
+        # One pixel level read five times cannot fix three coefficients
+        with self.assertRaisesRegex(model_bench.ModelError, "singular"):
+            model_bench.fit_odd_cubic([0.5] * 5, [0.43] * 5)
+
     def test_column_transfer_from_reset(self):
         # The sweep falls from the reset level, so the difference is taken from its top point
         rows = [(3.28 - 0.01 * k, 2.62 - 0.87 * 0.01 * k) for k in range(111)]
