@@ -9,6 +9,8 @@ import sys
 import time
 from pathlib import Path
 
+import netlist
+
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "noise"
 
@@ -25,15 +27,15 @@ SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 LOG_FAULTS = ("Error", "error:", "checkvalid", "aborted", "Too many iterations",
               "singular", "Timestep too small", "stepping failed")
 
-# Sample-and-hold switches and their inverters, replaced by kT/C, and the load's enable switch
-COLUMN_SWITCHES = (r"^m\.xcol\.xproc\.xsh\.xm(nsamp|psamp|nclamp|ngnd|ninv|pinv)_[rs]\.",
-                   r"^m\.(xcol\.xload|xref\d+)\.xmen\.")
-
-# Switches and their logic in the slot, replaced by probes or by the reset kT/C
-READOUT_SWITCHES = (r"^m\.xamp\.xm[rfxs]\d+\.",
-                    r"^m\.xamp\.xml\d+\.",
-                    r"^m\.xproc\.xdds\.xm(ncb|ncbd_[rs]|nsel_[rs]|psel_[rs])\.",
-                    r"^m\.xproc\.xsh\.")
+# Gates of the switches that the estimate replaces by sampled kT/C or by probes, in each
+# block's own net names, so that a switch is found alike in a schematic and an extraction
+SAMPLE_GATES = {"shs", "shr", "shs_b", "shr_b", "clamp", "bpgnd"}
+LOAD_GATES = {"ld_en"}
+SLOT_GATES = {"crowbar", "crowbar_b"}
+SELECT_GATES = {"col_sel", "col_sel_b"}
+BUSES = {"bus_s", "bus_r"}
+AMPLIFIER_GATES = {"amp_rst", "amp_rst_b", "rst_early_b", "rst_late", "xfer", "xfer_b",
+                   "cmfb_p1", "cmfb_p2", "p1_b", "p2_b", "p1_late", "p2_late"}
 AMPLIFIER = r"^[a-z]\.xamp\."
 PROBE = r"^rprobe_([a-z]+)$"
 
@@ -55,8 +57,65 @@ READOUT_VALUES = (("reset_ocm", "reset_op_ocm", "open_ocm", "open_diff", "open_v
                   + tuple(f"{phase}_g_{probe}" for phase in PROBES for probe in PROBES[phase]))
 
 
+# Quantities that the decks read from devices found by their nets: the sum over every
+# device (or drawn finger) that matches, so that schematic and extraction read alike
+QUERIES = {
+    "pixel_id": ("id", "xcol.xpixel", {"pd"}, {"drain", "col"}),
+    "c_s": ("capacitance", "xcol.xproc", ("hold_s", "bot_s")),
+    "c_r": ("capacitance", "xcol.xproc", ("hold_r", "bot_r")),
+    "c_f": ("capacitance", "xamp", ("in_r", "fb_p")),
+    "g_cb": ("gds", "xproc", SLOT_GATES - {"crowbar_b"}, {"hold_r", "hold_s"}),
+    "g_gr": ("gds", "xproc", {"bpgnd"}, {"bot_r", "vss"}),
+    "g_gs": ("gds", "xproc", {"bpgnd"}, {"bot_s", "vss"}),
+    "g_sr": ("gds", "xproc", SELECT_GATES, {"src_r", "bus_r"}),
+    "g_ss": ("gds", "xproc", SELECT_GATES, {"src_s", "bus_s"}),
+    "g_xp": ("gds", "xamp", {"xfer", "xfer_b"}, {"out_p", "fb_p"}),
+    "g_xn": ("gds", "xamp", {"xfer", "xfer_b"}, {"out_n", "fb_n"}),
+    "g_fp": ("gds", "xamp", {"rst_late"}, {"fb_p", "vref"}),
+    "g_fn": ("gds", "xamp", {"rst_late"}, {"fb_n", "vref"}),
+    "follower_r_id": ("id", "xproc", {"hold_r"}, {"src_r", "vss"}),
+    "follower_s_id": ("id", "xproc", {"hold_s"}, {"src_s", "vss"}),
+}
+
+
 class NoiseError(Exception):
     pass
+
+
+def query(circuit, name):
+    """ngspice expression of a quantity of QUERIES in this netlist."""
+    kind, path, *nets = QUERIES[name]
+    try:
+        if kind == "capacitance":
+            terms = circuit.capacitors(path, nets[0])
+        else:
+            terms = [netlist.vector(device, element, kind)
+                     for device, element in circuit.mos(path, nets[0], nets[1])]
+    except netlist.NetlistError as error:
+        raise NoiseError(f"{name}: {error}")
+    if not terms:
+        raise NoiseError(f"{name}: no device under {path} matches")
+    return "(" + " + ".join(terms) + ")"
+
+
+def fill(text, circuit):
+    """Replace the net and quantity markers of a rendered deck."""
+    def net(match):
+        try:
+            return circuit.net(match.group(1))
+        except netlist.NetlistError as error:
+            raise NoiseError(str(error))
+
+    def quantity(match):
+        if match.group(1) not in QUERIES:
+            raise NoiseError(f"unknown quantity {match.group(1)}")
+        return query(circuit, match.group(1))
+
+    text = re.sub(r"\$NET\{([a-z0-9_.]+)\}", net, text)
+    text = re.sub(r"\$Q\{([a-z0-9_]+)\}", quantity, text)
+    if "$NET{" in text or "$Q{" in text:
+        raise NoiseError("a net or quantity marker is left unreplaced")
+    return text
 
 
 def read_raw(path):
@@ -164,12 +223,51 @@ def ktc(kelvin, capacitance):
     return BOLTZMANN * kelvin / capacitance
 
 
-def classify(device, switches, phase=None):
+class Switches:
+    """Which noise sources of a deck are switches, judged by each MOS device's gate and channel."""
+
+    def __init__(self, circuit):
+        self.circuit = circuit
+
+    def gate_and_channel(self, device):
+        path, _ = netlist.instance_of(device)
+        if path is None:
+            return None, None
+        try:
+            element = self.circuit.element(path)
+        except netlist.NetlistError as error:
+            raise NoiseError(f"noise source {device}: {error}")
+        nets = [netlist.normalise(node) for node in element.nodes]
+        return nets[1], {nets[0], nets[2]}
+
+    def column(self, device):
+        """Sampling switches and inverters, and the load's enable, in the column's SHS noise."""
+        gate, _ = self.gate_and_channel(device)
+        if gate is None:
+            return False
+        if device.startswith("m.xcol.xproc."):
+            return gate in SAMPLE_GATES
+        return re.match(r"^m\.(xcol\.xload|xref\d+)\.", device) is not None and gate in LOAD_GATES
+
+    def readout(self, device):
+        """Switches and their logic in the slot: the amplifier's, the crowbar, the selects and the sample-and-hold."""
+        gate, channel = self.gate_and_channel(device)
+        if gate is None:
+            return False
+        if device.startswith("m.xamp."):
+            return gate in AMPLIFIER_GATES
+        if device.startswith("m.xproc."):
+            return (gate in SAMPLE_GATES or gate in SLOT_GATES
+                    or (gate in SELECT_GATES and bool(channel & BUSES)))
+        return False
+
+
+def classify(device, is_switch, phase=None):
     """Part of a device: column, dds, amplifier, a probe key, or None when replaced."""
     probe = re.match(PROBE, device)
     if probe:
         return ("probe", probe.group(1))
-    if any(re.search(pattern, device) for pattern in switches):
+    if is_switch(device):
         return None
     if phase is None:
         return "column"
@@ -178,14 +276,14 @@ def classify(device, switches, phase=None):
     return "dds"
 
 
-def split_parts(frequency, devices, switches, phase=None, low=0.0, weight=None,
+def split_parts(frequency, devices, is_switch, phase=None, low=0.0, weight=None,
                 conductance=None, probe_ohms=None):
     """Integrated noise of each part, with probes scaled to their switch's channel noise."""
     parts = {}
     kept = {}
     seen = set()
     for device, density in devices.items():
-        part = classify(device, switches, phase)
+        part = classify(device, is_switch, phase)
         if part is None:
             continue
         value = integrate(frequency, density, low, weight)
@@ -286,14 +384,14 @@ def check_total(kind, mine, ngspice):
         raise NoiseError(f"{kind} noise integrates to {mine:.4g} V^2 here and {ngspice:.4g} V^2 in ngspice")
 
 
-def estimate(column, reset, transfer, values, kelvin):
+def estimate(column, reset, transfer, values, kelvin, column_switches, readout_switches):
     """Parts of the read noise at the output and the input-referred total.
 
     column, reset and transfer are (frequency, devices) pairs; values holds the figures that
-    both decks echoed.
+    both decks echoed; the switch tests say which devices each phase replaces.
     """
     frequency, devices = column
-    parts, _ = split_parts(frequency, devices, COLUMN_SWITCHES, weight=cds_weight)
+    parts, _ = split_parts(frequency, devices, column_switches, weight=cds_weight)
     column_circuit = parts.get("column", 0.0)
     column_ktc = ktc(kelvin, values["c_s"]) + ktc(kelvin, values["c_r"])
 
@@ -301,7 +399,7 @@ def estimate(column, reset, transfer, values, kelvin):
     noise = {}
     for phase, (frequency, devices) in (("reset", reset), ("transfer", transfer)):
         conductance = {probe: values[f"{phase}_g_{probe}"] for probe in PROBES[phase]}
-        noise[phase], _ = split_parts(frequency, devices, READOUT_SWITCHES, phase, RELEASE_CUT_HZ,
+        noise[phase], _ = split_parts(frequency, devices, readout_switches, phase, RELEASE_CUT_HZ,
                                       conductance=conductance, probe_ohms=probe_ohms)
     amplifier_ktc = 2 * values["noise_gain"] * ktc(kelvin, values["c_f"])
 
@@ -338,10 +436,15 @@ def estimate(column, reset, transfer, values, kelvin):
 
 
 def run_deck(template, folder, name, replacements, outputs):
-    """Write a deck from its template, run ngspice on it and return its log."""
+    """Write a deck from its template, run ngspice on it and return its log and netlist."""
     text = (DECKS / template).read_text()
     for marker, value in replacements.items():
         text = text.replace(marker, value)
+    try:
+        circuit = netlist.Netlist.from_deck(text, skip={replacements["$SIGNOFF_HEADER"]})
+    except netlist.NetlistError as error:
+        raise NoiseError(f"{name}: {error}")
+    text = fill(text, circuit)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     log = folder / f"{name}.log"
@@ -363,7 +466,7 @@ def run_deck(template, folder, name, replacements, outputs):
     if missing:
         raise NoiseError(f"{name}: ngspice wrote no {', '.join(missing)}")
     print(f"noise: {name} ran in {time.monotonic() - started:.1f} s")
-    return text
+    return text, circuit
 
 
 def main():
@@ -378,14 +481,27 @@ def main():
     except (KeyError, ValueError) as error:
         print(f"noise: run through signoff, which sets SIGNOFF_*: {error}", file=sys.stderr)
         return 2
-    print(f"noise: corner {corner}, schematic; the figure is an estimate from .noise plus sampled kT/C, "
-          "since ngspice has no periodic noise analysis")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
 
     try:
+        # Take the column processor from the netlist when it is listed there
+        try:
+            cells = Path(replacements["$SIGNOFF_NETLIST"]).read_text().lower()
+        except OSError as error:
+            raise NoiseError(f"cannot read the netlist: {error}")
+        drawn = [cell for cell in ("midcol_colproc", "midcol_chargeamp", "midcol_pixel", "midcol_colload",
+                                   "midcol_clip") if f"* {cell}, extracted" in cells]
+        if ".subckt midcol_colproc " in cells:
+            replacements["$COLPROC_INCLUDE"] = ""
+        else:
+            replacements["$COLPROC_INCLUDE"] = f".include {ROOT}/spice/midcol_colproc.spice"
+        print(f"noise: corner {corner}; extracted: {', '.join(drawn) or 'none'}; the figure is an estimate "
+              "from .noise plus sampled kT/C, since ngspice has no periodic noise analysis")
+
         # Run the column in SHS
-        log = run_deck("column.sp", folder, "column", replacements, ["column_noise.raw"])
+        log, circuit = run_deck("column.sp", folder, "column", replacements, ["column_noise.raw"])
+        column_switches = Switches(circuit).column
         values = read_values(log, COLUMN_VALUES, "column")
         problems = check_column(values, vdd)
         if problems:
@@ -396,8 +512,9 @@ def main():
 
         # Run the slot at the column's dark level
         replacements["$COL_DARK"] = f"{values['col_dark']:.6f}"
-        log = run_deck("transfer.sp", folder, "transfer", replacements,
-                       ["reset_noise.raw", "transfer_noise.raw"])
+        log, circuit = run_deck("transfer.sp", folder, "transfer", replacements,
+                                ["reset_noise.raw", "transfer_noise.raw"])
+        readout_switches = Switches(circuit).readout
         readout = read_values(log, READOUT_VALUES, "transfer")
         problems = check_readout(readout)
         if problems:
@@ -410,7 +527,8 @@ def main():
 
         # Combine the parts
         values.update(readout)
-        figures = estimate((column[0], column_devices), spectra["reset"], spectra["transfer"], values, kelvin)
+        figures = estimate((column[0], column_devices), spectra["reset"], spectra["transfer"], values, kelvin,
+                           column_switches, readout_switches)
     except NoiseError as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1

@@ -13,6 +13,20 @@ import noise  # noqa: E402
 
 CASES = os.path.join(HERE, "cases")
 
+TOP = "xcol pd rst_b sel_b col_sel ibias_sf bus_s bus_r vdda 0 midcol_column\n" \
+      "xproc col shs shr clamp bpgnd vclamp col_sel col_sel_b crowbar crowbar_b ibias_sf bus_s bus_r vdda 0 midcol_colproc\n" \
+      "xamp bus_s bus_r amp_rst amp_rst_b cmfb_p1 cmfb_p2 ibias out_p out_n vdda 0 midcol_chargeamp\n"
+
+
+def circuit(extracted=False):
+    """The test cells with the deck's top-level instances, with or without the extracted core."""
+    with open(os.path.join(CASES, "noise_cells.spice")) as handle:
+        texts = [handle.read()]
+    if extracted:
+        with open(os.path.join(CASES, "noise_extracted.spice")) as handle:
+            texts.append(handle.read())
+    return noise.netlist.Netlist(texts + [TOP])
+
 
 def case(name):
     return os.path.join(CASES, name)
@@ -136,7 +150,7 @@ class RawFileTest(unittest.TestCase):
         frequency, vectors = noise.read_raw(self.raw("column.raw"))
         devices = noise.device_spectra(vectors)
         self.assertEqual(len(devices), 4)
-        parts, _ = noise.split_parts(frequency, devices, noise.COLUMN_SWITCHES, weight=noise.cds_weight)
+        parts, _ = noise.split_parts(frequency, devices, noise.Switches(circuit()).column, weight=noise.cds_weight)
         expected = 2 * (4e-16 + 1e-16 + 0.5e-16) * (1e8 - 1e6)
         self.assertAlmostEqual(parts["column"] / expected, 1, delta=0.005)
 
@@ -205,7 +219,9 @@ class EstimateTest(unittest.TestCase):
     def test_parts_add_to_known_answer(self):
         print("noise: estimate from known parts")
         readout = (self.low, readout_devices(self.low, probe_density=1e-22))
-        figures = noise.estimate(self.column, readout, readout, self.values, self.kelvin)
+        switches = noise.Switches(circuit())
+        figures = noise.estimate(self.column, readout, readout, self.values, self.kelvin,
+                                 switches.column, switches.readout)
 
         # Column: two samples of white noise and kT/C on both capacitors, through a_hold
         column = 2 * self.band(1e-16) + 2 * noise.ktc(self.kelvin, 2e-12)
@@ -229,14 +245,18 @@ class EstimateTest(unittest.TestCase):
         devices = readout_devices(self.low)
         del devices["rprobe_cb"]
         with self.assertRaises(noise.NoiseError):
-            noise.estimate(self.column, (self.low, devices), (self.low, devices), self.values, self.kelvin)
+            switches = noise.Switches(circuit())
+            noise.estimate(self.column, (self.low, devices), (self.low, devices), self.values, self.kelvin,
+                           switches.column, switches.readout)
 
     def test_negative_kept_device_fails(self):
         print("noise: a kept device with negative noise")
         devices = readout_devices(self.low)
         devices["m.xproc.xdds.xmpcs_r.msky130_fd_pr__pfet_g5v0d10v5"] = white(self.low, -1e-16)
         with self.assertRaises(noise.NoiseError):
-            noise.estimate(self.column, (self.low, devices), (self.low, devices), self.values, self.kelvin)
+            switches = noise.Switches(circuit())
+            noise.estimate(self.column, (self.low, devices), (self.low, devices), self.values, self.kelvin,
+                           switches.column, switches.readout)
 
     def test_operating_point_off_is_reported(self):
         values = {"reset_ocm": 1.52, "reset_op_ocm": 1.52, "reset_check_ocm": 1.52,
@@ -248,6 +268,54 @@ class EstimateTest(unittest.TestCase):
         self.assertEqual(noise.check_readout(values), [])
         values["transfer_ocm"] = 1.56
         self.assertEqual(len(noise.check_readout(values)), 2)
+
+
+class NetlistTest(unittest.TestCase):
+
+    def test_switches_found_by_gate_in_schematic_and_extraction(self):
+        print("noise: switches by their gates, schematic and extracted core")
+        schematic = noise.Switches(circuit())
+        self.assertTrue(schematic.readout("m.xproc.xdds.xmncb.msky130_fd_pr__nfet_g5v0d10v5"))
+        self.assertTrue(schematic.readout("m.xproc.xdds.xmpsel_r.msky130_fd_pr__pfet_g5v0d10v5"))
+        self.assertFalse(schematic.readout("m.xproc.xdds.xmpen_r.msky130_fd_pr__pfet_g5v0d10v5"))
+        self.assertFalse(schematic.readout("m.xproc.xdds.xmpsf_r.msky130_fd_pr__pfet_g5v0d10v5"))
+        self.assertTrue(schematic.readout("m.xamp.xmx2.msky130_fd_pr__pfet_g5v0d10v5"))
+        self.assertFalse(schematic.readout("m.xamp.xm1.msky130_fd_pr__nfet_g5v0d10v5"))
+        self.assertTrue(schematic.column("m.xcol.xproc.xsh.xmnsamp_s.msky130_fd_pr__nfet_g5v0d10v5"))
+        self.assertFalse(schematic.column("m.xcol.xpixel.xmsf.msky130_fd_pr__nfet_05v0_nvt"))
+        extracted = noise.Switches(circuit(extracted=True))
+        self.assertTrue(extracted.readout("m.xproc.x3.msky130_fd_pr__nfet_g5v0d10v5"))
+        self.assertTrue(extracted.readout("m.xproc.x6.msky130_fd_pr__pfet_g5v0d10v5"))
+        self.assertTrue(extracted.readout("m.xproc.x7.msky130_fd_pr__pfet_g5v0d10v5"))
+        self.assertFalse(extracted.readout("m.xproc.x5.msky130_fd_pr__pfet_g5v0d10v5"))
+        self.assertFalse(extracted.readout("m.xproc.x4.msky130_fd_pr__pfet_g5v0d10v5"))
+
+    def test_unknown_device_fails(self):
+        with self.assertRaises(noise.NoiseError):
+            noise.Switches(circuit()).readout("m.xproc.xdds.xmnone.msky130_fd_pr__nfet_g5v0d10v5")
+
+    def test_quantities_sum_every_finger(self):
+        print("noise: device quantities from nets, one finger or several")
+        self.assertEqual(noise.query(circuit(), "g_cb"),
+                         "(@m.xproc.xdds.xmncb.msky130_fd_pr__nfet_g5v0d10v5[gds])")
+        self.assertEqual(noise.query(circuit(extracted=True), "g_cb"),
+                         "(@m.xproc.x2.msky130_fd_pr__nfet_g5v0d10v5[gds] + "
+                         "@m.xproc.x3.msky130_fd_pr__nfet_g5v0d10v5[gds])")
+        self.assertEqual(noise.query(circuit(), "c_f"),
+                         "(@c.xamp.xcf1.c1[capacitance] + @c.xamp.xcf2.c1[capacitance])")
+        self.assertEqual(noise.query(circuit(extracted=True), "c_s"),
+                         "(@c.xcol.xproc.x0.c1[capacitance] + @c.xcol.xproc.x1.c1[capacitance] + "
+                         "@c.xcol.xproc.c0[capacitance])")
+        self.assertEqual(noise.fill("rprobe_gr $NET{xproc.xsh.bot_r} 0 1g", circuit()),
+                         "rprobe_gr xproc.xsh.bot_r 0 1g")
+        self.assertEqual(noise.fill("v($NET{xcol.xproc.xsh.bot_s})", circuit(extracted=True)),
+                         "v(xcol.xproc.xsh_bot_s)")
+
+    def test_missing_device_fails(self):
+        with self.assertRaisesRegex(noise.NoiseError, "no device"):
+            noise.query(circuit(), "g_fp")
+        with self.assertRaisesRegex(noise.NoiseError, "no net"):
+            noise.fill("$NET{xproc.xsh.bot_q}", circuit())
 
 
 if __name__ == "__main__":

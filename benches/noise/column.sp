@@ -2,7 +2,7 @@ midcol read noise, column sampling
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $ROOT/spice/midcol_colproc.spice
+$COLPROC_INCLUDE
 .include $ROOT/spice/midcol_column.spice
 .options sparse
 
@@ -72,25 +72,25 @@ set num_threads=1
 
 * report the operating point
 op
-let load_ua = 1e6 * @m.xcol.xpixel.xmsf.msky130_fd_pr__nfet_05v0_nvt[id]
-let c_s = @c.xcol.xproc.xsh.xcs1.c1[capacitance] + @c.xcol.xproc.xsh.xcs2.c1[capacitance]
-let c_r = @c.xcol.xproc.xsh.xcr1.c1[capacitance] + @c.xcol.xproc.xsh.xcr2.c1[capacitance]
+let load_ua = 1e6 * $Q{pixel_id}
+let c_s = $Q{c_s}
+let c_r = $Q{c_r}
 echo "noise_value col_dark $&v(xcol.col)"
 echo "noise_value sampled_s $&v(xcol.xproc.hold_s)"
-echo "noise_value bottom_s $&v(xcol.xproc.xsh.bot_s)"
+echo "noise_value bottom_s $&v($NET{xcol.xproc.xsh.bot_s})"
 echo "noise_value load_ua $&load_ua"
 echo "noise_value c_s $&c_s"
 echo "noise_value c_r $&c_r"
 
 * gain from the pixel node onto C_S
 ac lin 1 10k 10k
-let a_px = mag(v(xcol.xproc.hold_s, xcol.xproc.xsh.bot_s))
+let a_px = mag(v(xcol.xproc.hold_s, $NET{xcol.xproc.xsh.bot_s}))
 echo "noise_value a_px $&a_px"
 
 * noise across C_S while it samples
 set sqrnoise
 set filetype=ascii
-noise v(xcol.xproc.hold_s, xcol.xproc.xsh.bot_s) vpd dec 20 1k 10g 1
+noise v(xcol.xproc.hold_s, $NET{xcol.xproc.xsh.bot_s}) vpd dec 20 1k 10g 1
 setplot previous
 write column_noise.raw
 setplot next

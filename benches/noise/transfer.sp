@@ -2,7 +2,7 @@ midcol read noise, column readout and amplifier
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $ROOT/spice/midcol_colproc.spice
+$COLPROC_INCLUDE
 .include $ROOT/spice/midcol_column.spice
 .include $ROOT/spice/midcol_channel.spice
 .options sparse
@@ -80,10 +80,10 @@ vprobe_s xamp.gate_s xamp.in_s dc 0 ac 0
 * The kit's noise of a fully-on nfet_g5v0d10v5 is wrong, so each switch's channel noise is taken from the noise of
 * this resistor scaled by its resistance times the switch conductance.
 rprobe_cb xproc.hold_r xproc.hold_s {probe_ohms}
-rprobe_gr xproc.xsh.bot_r 0 {probe_ohms}
-rprobe_gs xproc.xsh.bot_s 0 {probe_ohms}
-rprobe_sr xproc.xdds.src_r bus_r {probe_ohms}
-rprobe_ss xproc.xdds.src_s bus_s {probe_ohms}
+rprobe_gr $NET{xproc.xsh.bot_r} 0 {probe_ohms}
+rprobe_gs $NET{xproc.xsh.bot_s} 0 {probe_ohms}
+rprobe_sr $NET{xproc.xdds.src_r} bus_r {probe_ohms}
+rprobe_ss $NET{xproc.xdds.src_s} bus_s {probe_ohms}
 rprobe_xp out_p xamp.fb_p {probe_ohms}
 rprobe_xn out_n xamp.fb_n {probe_ohms}
 rprobe_fp xamp.fb_p xamp.vref {probe_ohms}
@@ -139,7 +139,7 @@ echo "noise_value open_vref $&v(xamp.vref)"
 echo "noise_value hold_set $&v(hold_src)"
 echo "noise_value hold_r $&v(xproc.hold_r)"
 echo "noise_value hold_s $&v(xproc.hold_s)"
-let c_f = @c.xamp.xcf1.c1[capacitance] + @c.xamp.xcf2.c1[capacitance]
+let c_f = $Q{c_f}
 echo "noise_value c_f $&c_f"
 
 * drive the hold nodes apart for the gain to the output
@@ -180,15 +180,15 @@ let reset_check_ocm = (v(out_p) + v(out_n)) / 2
 echo "noise_value reset_check_ocm $&reset_check_ocm"
 let probe_ohms = @rprobe_cb[resistance]
 echo "noise_value probe_ohms $&probe_ohms"
-let g_cb = @m.xproc.xdds.xmncb.msky130_fd_pr__nfet_g5v0d10v5[gds]
-let g_gr = @m.xproc.xsh.xmngnd_r.msky130_fd_pr__nfet_g5v0d10v5[gds]
-let g_gs = @m.xproc.xsh.xmngnd_s.msky130_fd_pr__nfet_g5v0d10v5[gds]
-let g_sr = @m.xproc.xdds.xmnsel_r.msky130_fd_pr__nfet_g5v0d10v5[gds] + @m.xproc.xdds.xmpsel_r.msky130_fd_pr__pfet_g5v0d10v5[gds]
-let g_ss = @m.xproc.xdds.xmnsel_s.msky130_fd_pr__nfet_g5v0d10v5[gds] + @m.xproc.xdds.xmpsel_s.msky130_fd_pr__pfet_g5v0d10v5[gds]
-let g_xp = @m.xamp.xmx1.msky130_fd_pr__nfet_g5v0d10v5[gds] + @m.xamp.xmx2.msky130_fd_pr__pfet_g5v0d10v5[gds]
-let g_xn = @m.xamp.xmx3.msky130_fd_pr__nfet_g5v0d10v5[gds] + @m.xamp.xmx4.msky130_fd_pr__pfet_g5v0d10v5[gds]
-let g_fp = @m.xamp.xmf1.msky130_fd_pr__nfet_g5v0d10v5[gds]
-let g_fn = @m.xamp.xmf2.msky130_fd_pr__nfet_g5v0d10v5[gds]
+let g_cb = $Q{g_cb}
+let g_gr = $Q{g_gr}
+let g_gs = $Q{g_gs}
+let g_sr = $Q{g_sr}
+let g_ss = $Q{g_ss}
+let g_xp = $Q{g_xp}
+let g_xn = $Q{g_xn}
+let g_fp = $Q{g_fp}
+let g_fn = $Q{g_fn}
 echo "noise_value reset_g_cb $&g_cb"
 echo "noise_value reset_g_gr $&g_gr"
 echo "noise_value reset_g_gs $&g_gs"
@@ -214,22 +214,22 @@ alter vcrowbar_b dc = 0
 op
 let transfer_ocm = (v(out_p) + v(out_n)) / 2
 let transfer_diff = v(out_p) - v(out_n)
-let follower_r_ua = 1e6 * abs(@m.xproc.xdds.xmpsf_r.msky130_fd_pr__pfet_g5v0d10v5[id])
-let follower_s_ua = 1e6 * abs(@m.xproc.xdds.xmpsf_s.msky130_fd_pr__pfet_g5v0d10v5[id])
+let follower_r_ua = 1e6 * abs($Q{follower_r_id})
+let follower_s_ua = 1e6 * abs($Q{follower_s_id})
 echo "noise_value transfer_ocm $&transfer_ocm"
 echo "noise_value transfer_diff $&transfer_diff"
 echo "noise_value transfer_vref $&v(xamp.vref)"
 echo "noise_value follower_r_ua $&follower_r_ua"
 echo "noise_value follower_s_ua $&follower_s_ua"
-let g_cb = @m.xproc.xdds.xmncb.msky130_fd_pr__nfet_g5v0d10v5[gds]
-let g_gr = @m.xproc.xsh.xmngnd_r.msky130_fd_pr__nfet_g5v0d10v5[gds]
-let g_gs = @m.xproc.xsh.xmngnd_s.msky130_fd_pr__nfet_g5v0d10v5[gds]
-let g_sr = @m.xproc.xdds.xmnsel_r.msky130_fd_pr__nfet_g5v0d10v5[gds] + @m.xproc.xdds.xmpsel_r.msky130_fd_pr__pfet_g5v0d10v5[gds]
-let g_ss = @m.xproc.xdds.xmnsel_s.msky130_fd_pr__nfet_g5v0d10v5[gds] + @m.xproc.xdds.xmpsel_s.msky130_fd_pr__pfet_g5v0d10v5[gds]
-let g_xp = @m.xamp.xmx1.msky130_fd_pr__nfet_g5v0d10v5[gds] + @m.xamp.xmx2.msky130_fd_pr__pfet_g5v0d10v5[gds]
-let g_xn = @m.xamp.xmx3.msky130_fd_pr__nfet_g5v0d10v5[gds] + @m.xamp.xmx4.msky130_fd_pr__pfet_g5v0d10v5[gds]
-let g_fp = @m.xamp.xmf1.msky130_fd_pr__nfet_g5v0d10v5[gds]
-let g_fn = @m.xamp.xmf2.msky130_fd_pr__nfet_g5v0d10v5[gds]
+let g_cb = $Q{g_cb}
+let g_gr = $Q{g_gr}
+let g_gs = $Q{g_gs}
+let g_sr = $Q{g_sr}
+let g_ss = $Q{g_ss}
+let g_xp = $Q{g_xp}
+let g_xn = $Q{g_xn}
+let g_fp = $Q{g_fp}
+let g_fn = $Q{g_fn}
 echo "noise_value transfer_g_cb $&g_cb"
 echo "noise_value transfer_g_gr $&g_gr"
 echo "noise_value transfer_g_gs $&g_gs"
