@@ -28,6 +28,7 @@ LOG_FAULTS = ("Error", "error:", "checkvalid", "aborted", "Too many iterations",
               "source stepping failed", "failed!")
 
 COSIM = ROOT / "build" / "seq" / "midcol_seq_cosim.vvp"
+FPN_DECK = ROOT / "benches" / "fpn.sp"
 
 # Pixel-node span that the model is fitted over, a little past the 1.0 V full scale
 FIT_SPAN_V = 1.05
@@ -108,6 +109,21 @@ def offsets(dark_bus_mv, a_bus):
         raise ModelError("the offset run needs two cores or more")
     output_v = [1e-3 * a_bus * value for value in dark_bus_mv]
     return statistics.fmean(output_v), statistics.stdev(output_v)
+
+
+def dark_reads(model_rows, chain_rows, dark_v=0.02):
+    """Dark output of column 0 in the model's ramp and in the chain's reads.
+
+    Both lists hold (pixel-node difference, output) pairs; each must hold exactly
+    one read within dark_v of no signal.
+    """
+    reads = []
+    for source, rows in (("model", model_rows), ("chain", chain_rows)):
+        dark = [output for pixel, output in rows if abs(pixel) <= dark_v]
+        if len(dark) != 1:
+            raise ModelError(f"the {source} has {len(dark)} dark reads, expected one")
+        reads.append(dark[0])
+    return tuple(reads)
 
 
 def read_values(text, names, source):
@@ -195,6 +211,42 @@ def deck_text(template, replacements):
     return text
 
 
+def dark_deck(replacements):
+    """The fpn bench's deck, a dark read of one column through the chain, set up as a block run."""
+    text = FPN_DECK.read_text()
+    title, _, body = text.partition("\n")
+    body = body.replace(".include $ROOT/spice/midcol_control.spice", ".include control.spice")
+    body = body.replace(".include $ROOT/spice/midcol_colproc.spice", replacements["$COLPROC_INCLUDE"])
+    body = body.replace(".include $ROOT/benches/chain.inc", ".include chain.inc")
+    for marker in ("$ROOT/spice/midcol_control.spice", "$ROOT/benches/chain.inc"):
+        if marker in body:
+            raise ModelError(f"the fpn deck still includes {marker}")
+    body = body.replace("$ROOT", replacements["$ROOT"])
+    return (f"{title}\n\n.include {replacements['$SIGNOFF_HEADER']}\n"
+            f".include {replacements['$SIGNOFF_NETLIST']}\n{body}")
+
+
+def read_figures(text, names, source):
+    """Figures that a bench deck prints as 'name = number', after checking the log."""
+    for line in text.splitlines():
+        if any(fault in line for fault in LOG_FAULTS):
+            raise ModelError(f"{source}: {line.strip()}")
+    values = {}
+    for name in names:
+        found = [line.split("=", 1)[1].strip() for line in text.splitlines()
+                 if line.split("=", 1)[0].strip() == name and "=" in line]
+        if len(found) != 1:
+            raise ModelError(f"{source}: {name} printed {len(found)} times, expected once")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise ModelError(f"{source}: {name} is not a number: {found[0]!r}")
+        if not math.isfinite(value):
+            raise ModelError(f"{source}: {name} is not finite")
+        values[name] = value
+    return values
+
+
 def offset_cores(count):
     """Instance lines, save list and measurements of the offset run's cores."""
     lines = []
@@ -252,6 +304,8 @@ def environment():
 def main(argv):
     parser = argparse.ArgumentParser(description="midcol model bench")
     parser.add_argument("--params-out", help="also write the parameter file here")
+    parser.add_argument("--transfer", action="store_true",
+                        help="run only the transfer blocks and the model's own ramp, for the model's gain")
     args = parser.parse_args(argv[1:])
     params_out = args.params_out or os.environ.get("MODEL_PARAMS_OUT")
 
@@ -270,7 +324,7 @@ def main(argv):
             colproc = f".include {ROOT}/spice/midcol_colproc.spice"
             source = "the schematic of midcol_colproc"
         print(f"model: corner {env['corner']}, column processor from {source}", flush=True)
-        if not COSIM.is_file():
+        if not args.transfer and not COSIM.is_file():
             raise ModelError(f"{COSIM} is missing, so d_cosim would run with every output low; "
                              "run make cosim")
         replacements = {"$SIGNOFF_HEADER": env["header"], "$SIGNOFF_NETLIST": env["netlist"],
@@ -291,7 +345,7 @@ def main(argv):
         column = column_transfer(measure.read_table(folder / "column_sweep.txt",
                                                     ["pixel_v", "sample_v"]))
 
-        # Run the column processor's transfer and the amplifier's gain
+        # Run the column processor's transfer and the amplifier's gain, and compose the blocks
         readout_replacements = dict(replacements, **{"$COL_DARK": f"{column_values['col_dark_v']:.6f}"})
         log, times["readout"] = run_ngspice(folder, "readout",
                                             deck_text("readout.sp", readout_replacements),
@@ -305,31 +359,52 @@ def main(argv):
         readout = readout_transfer(measure.read_table(folder / "readout_sweep.txt",
                                                       ["hold_v", "bus_v"]))
 
-        # Run the cores' residual offset with mismatch
-        cores, saves, measures = offset_cores(OFFSET_CORES)
-        offset_replacements = dict(replacements, **{"$CORES": cores, "$SAVES": saves,
-                                                    "$MEASURES": measures,
-                                                    "$MISMATCH_SEED": str(env["seed"])})
-        log, times["offset"] = run_ngspice(folder, "offset", deck_text("offset.sp", offset_replacements),
-                                           [])
-        names = [f"dark_bus_mv_{k}" for k in range(OFFSET_CORES)]
-        dark = read_values(log, names, "offset")
-        offset_v, column_sigma_v = offsets([dark[name] for name in names], readout_values["a_bus"])
-
-        # Compose the blocks into the model's parameters
         gain, a2, a3 = compose(column, readout, readout_values["a_bus"])
+        times["offset"] = times["dark"] = 0.0
+        if args.transfer:
+            # The offsets add to every read alike, so the model's gain needs neither
+            offset_v = core_offset_v = column_sigma_v = dark_pixel_v = 0.0
+        else:
+            # Run the cores' residual offset with mismatch
+            cores, saves, measures = offset_cores(OFFSET_CORES)
+            offset_replacements = dict(replacements, **{"$CORES": cores, "$SAVES": saves,
+                                                        "$MEASURES": measures,
+                                                        "$MISMATCH_SEED": str(env["seed"])})
+            log, times["offset"] = run_ngspice(folder, "offset",
+                                               deck_text("offset.sp", offset_replacements), [])
+            names = [f"dark_bus_mv_{k}" for k in range(OFFSET_CORES)]
+            dark = read_values(log, names, "offset")
+            core_offset_v, column_sigma_v = offsets([dark[name] for name in names], readout_values["a_bus"])
+
+            # Read one dark column through the chain, with the fpn bench's own deck
+            log, times["dark"] = run_ngspice(folder, "dark", dark_deck(replacements), [])
+            dark_values = read_figures(log, ("dark_mv", "pixel_mv"), "dark")
+            offset_v = 1e-3 * dark_values["dark_mv"]
+            dark_pixel_v = 1e-3 * dark_values["pixel_mv"]
+
+        # Write the model's parameters
         parameters = {"gain": gain, "a2": a2, "a3": a3, "offset_v": offset_v,
                       "column_sigma_v": column_sigma_v, "node_f": 1e-15 * column_values["node_ff"],
                       "seed": env["seed"]}
         parameters_path = folder / "model_params.txt"
         write_parameters(parameters_path, parameters)
-        if params_out:
+        if params_out and not args.transfer:
             write_parameters(params_out, parameters)
             print(f"model: parameters written to {params_out}", flush=True)
 
         # Read the model's own ramp
         model_rows, times["model"] = run_model(folder, parameters_path)
         model_figures = measure.ramp(model_rows, reads=len(model_rows))
+
+        if args.transfer:
+            print(f"model: pixel to C_S {column[0]:.5f}, followers {readout[0]:.5f}, "
+                  f"amplifier {readout_values['a_bus']:.5f}")
+            print("model: times in s: " + ", ".join(f"{name} {value:.1f}" for name, value in times.items()
+                                                   if value))
+            for name, value in (("gain", model_figures["gain"]), ("inl_pct", model_figures["inl_pct"]),
+                                ("model_g", gain), ("model_a2", a2), ("model_a3", a3)):
+                print(f"{name} = {value:.6g}")
+            return 0
 
         # Read a few levels through the transistor chain
         log, times["chain"] = run_ngspice(folder, "chain", deck_text("chain.sp", replacements),
@@ -341,6 +416,7 @@ def main(argv):
                                                          [row[1] for row in chain_rows])
         if not chain_figures["ramp_ok"]:
             raise ModelError("the chain's reads do not rise with the pixel level")
+        model_dark_v, chain_dark_v = dark_reads(model_rows, chain_rows)
     except (ModelError, measure.MeasureError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -369,6 +445,11 @@ def main(argv):
         "node_ff": column_values["node_ff"],
         "conversion_uv_per_e": 1e6 * 1.602176634e-19 / parameters["node_f"] * gain,
         "offset_mv": 1e3 * offset_v,
+        "core_offset_mv": 1e3 * core_offset_v,
+        "dark_pixel_mv": 1e3 * dark_pixel_v,
+        "model_dark_mv": 1e3 * model_dark_v,
+        "chain_dark_mv": 1e3 * chain_dark_v,
+        "dark_error_mv": 1e3 * abs(model_dark_v - chain_dark_v),
         "chain_offset_mv": 1e3 * chain_intercept,
         "column_sigma_mv": 1e3 * column_sigma_v,
         "run_s": sum(times.values()),

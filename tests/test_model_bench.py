@@ -59,6 +59,50 @@ class FitTest(unittest.TestCase):
         self.assertGreater(first[1], 0)
 
 
+class DarkReadTest(unittest.TestCase):
+    def test_dark_reads_known_answer(self):
+        print("model: dark reads of the model and the chain")
+        model_rows = [(0.0, -0.0081), (0.05, 0.0442), (0.1, 0.0966)]
+        chain_rows = [(0.4712, 0.4849), (-0.0026, -0.0107), (0.9431, 0.9790)]
+        self.assertEqual(model_bench.dark_reads(model_rows, chain_rows), (-0.0081, -0.0107))
+        self.assertEqual(model_bench.dark_reads(list(reversed(model_rows)), list(reversed(chain_rows))),
+                         (-0.0081, -0.0107))
+
+    def test_no_dark_read_fails(self):
+        with self.assertRaisesRegex(model_bench.ModelError, "chain has 0 dark reads"):
+            model_bench.dark_reads([(0.0, -0.008)], [(0.47, 0.48), (0.94, 0.97)])
+
+    def test_two_dark_reads_fail(self):
+        with self.assertRaisesRegex(model_bench.ModelError, "model has 2 dark reads"):
+            model_bench.dark_reads([(0.0, -0.008), (0.01, 0.002)], [(0.0, -0.01)])
+
+
+class DarkDeckTest(unittest.TestCase):
+    def test_fpn_deck_becomes_a_block_run(self):
+        print("model: the fpn deck set up as the dark block run")
+        text = model_bench.dark_deck({"$COLPROC_INCLUDE": "", "$ROOT": "/root", "$SIGNOFF_HEADER": "h.spice",
+                                      "$SIGNOFF_NETLIST": "n.spice"})
+        lines = text.splitlines()
+        self.assertEqual(lines[0], model_bench.FPN_DECK.read_text().splitlines()[0])
+        self.assertEqual(lines[2:4], [".include h.spice", ".include n.spice"])
+        self.assertIn(".include control.spice", lines)
+        self.assertIn(".include chain.inc", lines)
+        self.assertNotIn("$ROOT", text)
+        self.assertNotIn("midcol_colproc.spice", text)
+
+    def test_figures_read_once(self):
+        values = model_bench.read_figures("pixel_mv = -2.6\ndark_mv = -10.7\n", ("dark_mv", "pixel_mv"), "case")
+        self.assertEqual(values, {"dark_mv": -10.7, "pixel_mv": -2.6})
+
+    def test_missing_or_garbled_figure_fails(self):
+        with self.assertRaisesRegex(model_bench.ModelError, "printed 0 times"):
+            model_bench.read_figures("pixel_mv = -2.6\n", ("dark_mv",), "case")
+        with self.assertRaisesRegex(model_bench.ModelError, "not a number"):
+            model_bench.read_figures("dark_mv = -1o.7\n", ("dark_mv",), "case")
+        with self.assertRaisesRegex(model_bench.ModelError, "failed!"):
+            model_bench.read_figures("Error: measure  t_sample  failed!\ndark_mv = -10.7\n", ("dark_mv",), "case")
+
+
 class LogTest(unittest.TestCase):
     def test_values_parsed(self):
         values = model_bench.read_values("model_value a_bus 1.24574\nmodel_value node_ff 17.3\n",
