@@ -295,7 +295,8 @@ via1 $sun_g_via_x $sun_g_y
 via2 $sun_g_via_x $sun_g_y
 rect via3 [expr {$sun_g_via_x - 0.16}] [expr {$sun_g_y - 0.16}] [expr {$sun_g_via_x + 0.16}] [expr {$sun_g_y + 0.16}]
 rect metal4 [expr {$sun_g_via_x - 0.3}] [expr {$sun_g_y - 0.3}] [expr {$sun_g_via_x + 0.3}] [expr {$cap_y - 4.5}]
-set cell_top [expr {$cap_y + 5.6}]
+# Keep the MIM 1.34 um from the cell's top edge, clear of any metal3 in the cell above
+set cell_top [expr {$cap_y + 5.0 + 1.4}]
 
 # Tap the substrate around the units and the clip
 ptap 0.3 0.3 13.3 0.72
@@ -311,9 +312,22 @@ foreach y {8.0 16.0 24.0} {
     mcon $vss_x $y
     via1 $vss_x $y
 }
-foreach x [list $col_x $vss_x $vdda_x] {
+foreach x [list $vss_x $vdda_x] {
     rect metal2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $cell_top
 }
+
+# Lift the column line to metal4 past the unit rows. Their ibias gate contacts
+# run beside it, and every column's reset step would kick the shared bias.
+set lift_bottom 0.95
+set lift_top 21.0
+foreach y [list $lift_bottom $lift_top] {
+    via2 $col_x $y
+    rect via3 [expr {$col_x - 0.16}] [expr {$y - 0.16}] [expr {$col_x + 0.16}] [expr {$y + 0.16}]
+    rect metal4 [expr {$col_x - 0.3}] [expr {$y - 0.3}] [expr {$col_x + 0.3}] [expr {$y + 0.3}]
+}
+rect metal4 [expr {$col_x - 0.15}] $lift_bottom [expr {$col_x + 0.15}] $lift_top
+rect metal2 [expr {$col_x - 0.15}] 0 [expr {$col_x + 0.15}] [expr {$lift_bottom + 0.25}]
+rect metal2 [expr {$col_x - 0.15}] [expr {$lift_top - 0.25}] [expr {$col_x + 0.15}] $cell_top
 
 # Label the ports
 proc port_label {name layer x1 y1 x2 y2 index} {
@@ -321,7 +335,7 @@ proc port_label {name layer x1 y1 x2 y2 index} {
     label $name c $layer
     port make $index
 }
-port_label col metal2 [expr {$col_x - 0.15}] 0 [expr {$col_x + 0.15}] $cell_top 1
+port_label col metal2 [expr {$col_x - 0.15}] [expr {$lift_top - 0.25}] [expr {$col_x + 0.15}] $cell_top 1
 port_label vclamp metal3 0 [expr {$vclamp_y - 0.3}] $pitch [expr {$vclamp_y + 0.3}] 2
 port_label shr metal3 0 [expr {$shr_y - 0.3}] $pitch [expr {$shr_y + 0.3}] 3
 port_label rst_b metal3 0 [expr {$rst_y - 0.3}] $pitch [expr {$rst_y + 0.3}] 4

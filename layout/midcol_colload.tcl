@@ -132,9 +132,22 @@ rect metal2 [expr {$sink_top_x - 0.15}] [expr {$row0_y - 1.3}] [expr {$sink_top_
 rect metal2 [expr {$sink_tap_x - 0.15}] [expr {$row0_y + 1.4}] [expr {$sink_tap_x + 0.15}] [expr {$array_top - 0.4}]
 rect metal2 [expr {$vss_bus_x - 0.15}] 0.3 [expr {$vss_bus_x + 0.15}] [expr {$array_top - 4.2}]
 set cell_top [expr {$en_y + 2.6}]
-foreach x [list $col_x $vss_x $vdda_x] {
+foreach x [list $vss_x $vdda_x] {
     rect metal2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $cell_top
 }
+
+# Lift the column line to metal4 past the unit rows. Their ibias gate contacts
+# run beside it, and every column's reset step would kick the shared bias.
+set lift_bottom 0.95
+set lift_top [expr {$array_top + 0.12}]
+foreach y [list $lift_bottom $lift_top] {
+    via2 $col_x $y
+    rect via3 [expr {$col_x - 0.16}] [expr {$y - 0.16}] [expr {$col_x + 0.16}] [expr {$y + 0.16}]
+    rect metal4 [expr {$col_x - 0.3}] [expr {$y - 0.3}] [expr {$col_x + 0.3}] [expr {$y + 0.3}]
+}
+rect metal4 [expr {$col_x - 0.15}] $lift_bottom [expr {$col_x + 0.15}] $lift_top
+rect metal2 [expr {$col_x - 0.15}] 0 [expr {$col_x + 0.15}] [expr {$lift_bottom + 0.25}]
+rect metal2 [expr {$col_x - 0.15}] [expr {$lift_top - 0.25}] [expr {$col_x + 0.15}] $cell_top
 
 # Tap the substrate around the array
 ptap 0.3 0.3 13.3 0.72
@@ -173,7 +186,7 @@ proc port_label {name layer x1 y1 x2 y2 index} {
     label $name c $layer
     port make $index
 }
-port_label col metal2 [expr {$col_x - 0.15}] 0 [expr {$col_x + 0.15}] $cell_top 1
+port_label col metal2 [expr {$col_x - 0.15}] [expr {$lift_top - 0.25}] [expr {$col_x + 0.15}] $cell_top 1
 port_label ld_en metal3 0 $en_y $pitch [expr {$en_y + 0.6}] 2
 port_label ibias metal3 0 [expr {$ibias_y - 0.3}] $pitch [expr {$ibias_y + 0.3}] 3
 port_label vdda metal3 0 [expr {$vdda_y - 0.3}] $pitch [expr {$vdda_y + 0.3}] 4

@@ -11,3 +11,5 @@ The capacitor was centred at x=7.5 um, so its 10 um MIM layer reached x=11.77 um
 ## Fix
 
 The capacitor now sits at x=6.5 um, so the MIM layer ends at x=10.77 um and the column via lands on the part of the bottom plate outside it. It also moved up to y=50.0 um, which leaves 1.56 um between the island and the MIM layer, and the via3 is drawn 0.32 um square. Keep every metal3 shape that is not the bottom plate 1.34 um away from a MIM. That is Magic's figure for capm.11, while the kit's KLayout deck asks only 0.5 um, so Magic decides.
+
+The same rule failed again across cells, in a flat stack with the load placed right above the clip. The clip ended 0.6 um above the MIM, and the metal3 of the load's column via at its bottom edge came within 1.25 um of it. The clip now ends 1.4 um above the MIM, so no neighbour's metal3 can come closer than 1.34 um.

@@ -44,7 +44,7 @@ The schematic's estimate of about 16 fF has no wiring in it. The leak bench (`si
 | leak.node_ff | slow_cold | 18.50 fF | 20.77 fF |
 | leak.node_ff | fast_hot | 14.46 fF | 16.75 fF |
 | leak.max_lines | fast_hot | 40 | 47 |
-| column.pd_cap_ff | typ | 16.09 fF | 18.09 fF |
+| column.pd_cap_ff | typ | 16.09 fF | 18.08 fF |
 | column.uv_per_e | typ | 9.96 uV | 8.86 uV |
 
-The extracted node is about 2.3 fF heavier at every corner, so the conversion gain falls by about 11% and the full well for a 1.0 V swing grows to about 113 ke-. The gain from the pixel node to the output does not change, and the longer dark integration at fast_hot comes from the same extra capacitance. The column bench's extracted run had the pixel, the load and the clip drawn.
+The leak bench puts the extracted node about 2.3 fF above the schematic at every corner. The conversion gain therefore falls by about 11%, and the full well for a 1.0 V swing grows to about 113 ke-. The column's gain from the pixel node hardly moves (a_px 0.862 on the schematic, 0.861 extracted), and the longer dark integration at fast_hot comes from the same extra capacitance. In the column bench's extracted run the pixel, the load, the clip and the column processor are all their extractions, and in its schematic run none is.
