@@ -174,7 +174,7 @@ via2 $col_x $col_strap_y
 strip $vdda_y
 via2 $vdda_x $vdda_y
 
-# Replica source onto the clamp line
+# Take the replica source onto the clamp line
 set vclamp_y [expr {$rep_y - 0.15}]
 stack [expr {$rep_x - 0.945}] $vclamp_y
 via2 $vclamp_x $vclamp_y
