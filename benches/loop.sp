@@ -34,10 +34,12 @@ xbus_s bus_s amp_s 0 midcol_busline
 xbus_r bus_r amp_r 0 midcol_busline
 
 * switch drivers, reset phase with the CMFB clocked every 40 ns
+* The clock stops after 65 cycles, near 2.6 us, so that the reset state recorded at
+* 2.99 us carries no clock feedthrough, as at the sequencer's release.
 vrst rst_drive 0 dc {vdd}
 vrst_b rst_b_drive 0 dc 0
-vp1 p1_drive 0 pulse(0 {vdd} 10n 1.5n 1.5n 8.5n 40n)
-vp2 p2_drive 0 pulse(0 {vdd} 30n 1.5n 1.5n 8.5n 40n)
+vp1 p1_drive 0 pulse(0 {vdd} 10n 1.5n 1.5n 8.5n 40n 65)
+vp2 p2_drive 0 pulse(0 {vdd} 30n 1.5n 1.5n 8.5n 40n 65)
 rrst rst_drive amp_rst 200
 rrst_b rst_b_drive amp_rst_b 200
 rp1 p1_drive cmfb_p1 200
@@ -59,7 +61,7 @@ vcc_n out_n cc_n dc 0
 rhold_cp cc_p xdut.cmfb 2g
 rhold_cn cc_n xdut.cmfb 2g
 
-* probes at the loop breaks, shorted until the jumpers open
+* probes at the loop breaks, the only paths once the jumpers are open
 vprobe_r xdut.gate_r xdut.in_r dc 0 ac 0
 vprobe_s xdut.gate_s xdut.in_s dc 0 ac 0
 iprobe_r 0 xdut.gate_r dc 0 ac 0
@@ -69,6 +71,12 @@ iprobe_cm 0 xdut.cmfb_gate dc 0 ac 0
 
 .control
 set num_threads=1
+
+* open the three jumpers, the deck's only res_generic_po, by their subcircuit's
+* series parameter, which reaches them by model on the schematic and the extraction alike
+alterparam sky130_fd_pr__res_generic_po r = 1e12
+reset
+show r : resistance
 save vdda out_p out_n xdut.in_r xdut.in_s xdut.gate_r xdut.gate_s xdut.cmfb xdut.cmfb_gate xdut.vref vprobe_r#branch vprobe_s#branch vprobe_cm#branch
 
 * settle the reset phase
@@ -88,10 +96,13 @@ alter vrst dc = 0
 alter vrst_b dc = $supply
 alter @vp1[pulse] = [ 0 0 0 1n 1n 1n 1 ]
 alter @vp2[pulse] = [ $supply $supply 0 1n 1n 1n 1 ]
-alter vcc_p dc = $&reset_vcc
-alter vcc_n dc = $&reset_vcc
-alter vin_r dc = $&reset_in_r
-alter vin_s dc = $&reset_in_s
+* Alter takes the measured vectors at full precision. A value substituted as text
+* keeps six digits, and the amplifier's open-loop gain turns that rounding into
+* tens of millivolts at the output once the two sides differ at all.
+alter vcc_p dc = reset_vcc
+alter vcc_n dc = reset_vcc
+alter vin_r dc = reset_in_r
+alter vin_s dc = reset_in_s
 op
 let transfer_ocm = (v(out_p) + v(out_n)) / 2
 let transfer_diff = v(out_p) - v(out_n)
@@ -101,11 +112,6 @@ let op_ok = abs(ocm_error) lt 0.03 and abs(transfer_diff) lt 0.01 and abs(transf
 let ocm_error_mv = 1e3 * ocm_error
 set op_ok = $&op_ok
 set ocm_error_mv = $&ocm_error_mv
-
-* open the jumpers so that only the probes close the loops
-alter @r.xdut.xrj1.rsky130_fd_pr__res_generic_po[resistance] = 1e12
-alter @r.xdut.xrj2.rsky130_fd_pr__res_generic_po[resistance] = 1e12
-alter @r.xdut.xrj3.rsky130_fd_pr__res_generic_po[resistance] = 1e12
 
 * inject differential voltage, then differential current
 alter vprobe_r ac = 0.5

@@ -15,10 +15,12 @@ cbus_r bus_r 0 0.45p
 cbus_s bus_s 0 0.45p
 
 * switch drivers, reset phase with the CMFB clocked every 40 ns
+* The clock stops after 65 cycles, near 2.6 us, so that the reset state recorded at
+* 2.99 us carries no clock feedthrough, as at the sequencer's release.
 vrst rst_drive 0 dc {vdd}
 vrst_b rst_b_drive 0 dc 0
-vp1 p1_drive 0 pulse(0 {vdd} 10n 1.5n 1.5n 8.5n 40n)
-vp2 p2_drive 0 pulse(0 {vdd} 30n 1.5n 1.5n 8.5n 40n)
+vp1 p1_drive 0 pulse(0 {vdd} 10n 1.5n 1.5n 8.5n 40n 65)
+vp2 p2_drive 0 pulse(0 {vdd} 30n 1.5n 1.5n 8.5n 40n 65)
 rrst rst_drive amp_rst 200
 rrst_b rst_b_drive amp_rst_b 200
 rp1 p1_drive cmfb_p1 200
@@ -45,8 +47,17 @@ rhold_cn cc_n xdut.cmfb 2g
 vstep_r xdut.gate_r xdut.in_r pwl(0 0 3.5u 0 3.5002u 0.5m)
 vstep_s xdut.gate_s xdut.in_s pwl(0 0 3.5u 0 3.5002u -0.5m)
 
+* The sink-gate jumper opens with the others, so this source keeps the CMFB loop closed.
+vcm_close xdut.cmfb_gate xdut.cmfb dc 0
+
 .control
 set num_threads=1
+
+* open the three jumpers, the deck's only res_generic_po, by their subcircuit's
+* series parameter, which reaches them by model on the schematic and the extraction alike
+alterparam sky130_fd_pr__res_generic_po r = 1e12
+reset
+show r : resistance
 save vdda out_p out_n xdut.in_r xdut.in_s xdut.cmfb xdut.vref
 
 * settle the reset phase
@@ -66,10 +77,13 @@ alter vrst dc = 0
 alter vrst_b dc = $supply
 alter @vp1[pulse] = [ 0 0 0 1n 1n 1n 1 ]
 alter @vp2[pulse] = [ $supply $supply 0 1n 1n 1n 1 ]
-alter vcc_p dc = $&reset_vcc
-alter vcc_n dc = $&reset_vcc
-alter vin_r dc = $&reset_in_r
-alter vin_s dc = $&reset_in_s
+* Alter takes the measured vectors at full precision. A value substituted as text
+* keeps six digits, and the amplifier's open-loop gain turns that rounding into
+* tens of millivolts at the output once the two sides differ at all.
+alter vcc_p dc = reset_vcc
+alter vcc_n dc = reset_vcc
+alter vin_r dc = reset_in_r
+alter vin_s dc = reset_in_s
 op
 let transfer_ocm = (v(out_p) + v(out_n)) / 2
 let transfer_diff = v(out_p) - v(out_n)
@@ -80,9 +94,7 @@ let ocm_error_mv = 1e3 * ocm_error
 set op_ok = $&op_ok
 set ocm_error_mv = $&ocm_error_mv
 
-* open the gate jumpers and step the loop
-alter @r.xdut.xrj1.rsky130_fd_pr__res_generic_po[resistance] = 1e12
-alter @r.xdut.xrj2.rsky130_fd_pr__res_generic_po[resistance] = 1e12
+* step the loop
 tran 0.02n 3.8u 3.4u
 
 * measure the settling of the differential output
@@ -97,12 +109,13 @@ meas tran t90 when normalised=0.9 rise=1
 let step_overshoot_pct = 100 * (peak - 1)
 let step_rise_ns = 1e9 * (t90 - t10)
 let step_tau_ns = 1e9 * (t63 - 3.5001u)
+* print the figures only from a good operating point, so that a bad one leaves them missing
 if $op_ok
   echo "operating point ok"
+  echo "step_overshoot_pct = $&step_overshoot_pct"
+  echo "step_rise_ns = $&step_rise_ns"
+  echo "step_tau_ns = $&step_tau_ns"
 else
-  echo "operating point off"
+  echo "operating point off, no step figures"
 end
-echo "step_overshoot_pct = $&step_overshoot_pct"
-echo "step_rise_ns = $&step_rise_ns"
-echo "step_tau_ns = $&step_tau_ns"
 .endc

@@ -59,7 +59,8 @@ To build everything from source, run the project's own tests and sign off both c
 | `make cosim` | compiles the sequencer for d_cosim |
 | `make core` | draws midcol_colproc with layout/midcol_colproc.tcl into build/layout/ and runs Magic's DRC |
 | `make pex` | extracts the core, runs its own bench at every corner, then the read bench at every corner and the fpn and settle benches on the extraction |
-| `make png` | plots the core's layout into doc/midcol_colproc.png |
+| `make layout` | draws every cell that has a script under layout/ into build/layout/ and runs Magic's DRC on it |
+| `make png` | plots every drawn cell into doc/ (doc/midcol_colproc.png, doc/midcol_chargeamp.png) |
 | `make seq` | runs the sequencer's self-checking testbench and its reset test in Icarus, then the fpn bench at typ through d_cosim against the transistors |
 | `make flow` | takes the sequencer through the kit's stock OpenROAD flow on sky130_fd_sc_hd and plots it into doc/midcol_seq_layout.png |
 | `make model` | runs the model bench at typ and leaves the model's parameter file in build/model/ |
@@ -82,7 +83,7 @@ To build everything from source, run the project's own tests and sign off both c
 | midcol_clip | xschem | col vclamp shr rst_b ibias vdda vss |
 | midcol_sh | xschem | col shs shr clamp bpgnd vclamp hold_s hold_r vdda vss |
 | midcol_dds | xschem | hold_s hold_r col_sel col_sel_b crowbar crowbar_b ibias_sf bus_s bus_r vdda vss |
-| midcol_chargeamp | xschem | bus_s bus_r amp_rst amp_rst_b cmfb_p1 cmfb_p2 ibias out_p out_n vdda vss |
+| midcol_chargeamp | xschem, drawn by layout/midcol_chargeamp.tcl | bus_s bus_r amp_rst amp_rst_b cmfb_p1 cmfb_p2 ibias out_p out_n vdda vss |
 | midcol_levelshift | xschem | in out out_b vdd_logic vdda vss |
 | midcol_colproc | spice/midcol_colproc.spice, drawn by layout/midcol_colproc.tcl | col shs shr clamp bpgnd vclamp col_sel col_sel_b crowbar crowbar_b ibias_sf bus_s bus_r vdda vss |
 | midcol_column | spice/midcol_column.spice | pd rst_b sel_b rst_off_b shut_b ld_en ibias_ld shs shr clamp bpgnd vclamp col_sel col_sel_b crowbar crowbar_b ibias_sf bus_s bus_r vdda vss |
@@ -123,6 +124,12 @@ model/midcol_model.sv is a real-number SystemVerilog model of the channel, out =
 layout/midcol_colproc.tcl draws midcol_colproc at the 15 um column pitch, 253 um tall. C_R and C_S are a common-centroid stack of their four 1 pF units (R S S R), the two followers sit side by side in their own wells with dummies, and each switch pair is mirrored about the column centre. signoff/colproc.toml checks its DRC in both decks, its LVS and one row on the core alone (its dark transfer offset). signoff/midcol.toml lists the core with its layout, so every deck that includes spice/midcol_colproc.spice simulates the extraction (capacitance only, from `signoff extract`). The noise estimate keeps the schematic of the core, because it removes each switch from the noise integral by its schematic name. doc/notes/colproc_extraction.md compares the extraction with the estimated loads that it replaced.
 
 ![midcol_colproc layout](doc/midcol_colproc.png)
+
+## Drawn amplifier
+
+layout/midcol_chargeamp.tcl draws midcol_chargeamp, 235.7 um by 199.5 um, from the kit's own device generators. The input pair is placed M1 M2 M2 M1 with a dummy at each end, the C_in and C_f units of both sides form one common-centroid array inside a ring of dummy units, and the folding sources, cascodes, sinks and CMFB capacitors are mirrored about the differential axis. signoff/chargeamp.toml checks its DRC in both decks, its LVS, and its closed-loop step time constant in transfer on the extraction at every corner (11 ns at most, from the slot's settling budget). signoff/midcol.toml still simulates the amplifier's schematic, which has lost its estimated loads. doc/notes/chargeamp_layout.md gives the placement, the extraction against the estimates it replaced, and the step, loop and startup figures on both netlists.
+
+![midcol_chargeamp layout](doc/midcol_chargeamp.png)
 
 ## Sequencer
 

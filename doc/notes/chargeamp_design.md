@@ -1,6 +1,6 @@
 # Charge amplifier
 
-midcol_chargeamp is a fully differential folded-cascode charge amplifier with an offset-storing reset and a switched-capacitor common-mode feedback (CMFB). C_in is 2 pF per side (two 1 pF cap_mim_m3_1 units) and C_f is 1.6 pF per side (two 0.8 pF units), so C_in/C_f is 1.25. The schematic is xschem/midcol_chargeamp.sch, and every device carries its size reason beside it. The bottom-plate parasitics of its MIM capacitors (1.5%) are already in the cell as plain capacitors marked as estimates, so the levels above add none for it.
+midcol_chargeamp is a fully differential folded-cascode charge amplifier with an offset-storing reset and a switched-capacitor common-mode feedback (CMFB). C_in is 2 pF per side (two 1 pF cap_mim_m3_1 units) and C_f is 1.6 pF per side (two 0.8 pF units), so C_in/C_f is 1.25. The schematic is xschem/midcol_chargeamp.sch, and every device carries its size reason beside it. The cell is drawn by layout/midcol_chargeamp.tcl (doc/notes/chargeamp_layout.md), so its wire and bottom-plate loads come from the extraction and the schematic holds no estimated loads.
 
 ## Ports
 
@@ -37,9 +37,9 @@ To run one bench at one corner, write a configuration that includes signoff/midc
 
 The block benches (chargeamp, chargeamp_noise, chargeamp_step) drive the buses through a bench PMOS follower at 100 uA with 0.45 pF. The loop bench drives them from a real midcol_colproc in its transfer, with fifteen idle columns and the bus line, and the start-up bench loads them with sixteen idle columns and the bus line, as during the sequencer's start. Every bench drives the switch inputs through 200 Ohm with 1.5 ns edges at VDDA and loads each output with 2 pF.
 
-The loop and noise benches settle the reset phase in a 3 us transient with the CMFB clocked, then hold the inputs at their reset-phase voltages and the CMFB node at the voltage left on Cc, each through 1 GOhm or more. The transfer operating point is printed, and the figures read 0 when its common mode is more than 30 mV from vref, its differential output more than 10 mV, or its common mode more than 15 mV from the reset phase. Because C_in, C_f and the CMFB are inside the cell, the loops can only be broken inside it: three 50 Ohm poly jumpers (RJ1 and RJ2 at the input gates, RJ3 at the sink gates) are opened with `alter`, and Tian probes close the loops. The loop bench therefore depends on those instance names.
+The loop and noise benches settle the reset phase in a 3 us transient with the CMFB clocked, then hold the inputs at their reset-phase voltages and the CMFB node at the voltage left on Cc, each through 1 GOhm or more. In the loop and step benches the CMFB clock stops near 2.6 us, so that the recorded reset state carries no clock feedthrough (doc/notes/chargeamp_transfer_op_extracted.md). The transfer operating point is printed, and the figures read 0 when its common mode is more than 30 mV from vref, its differential output more than 10 mV, or its common mode more than 15 mV from the reset phase. Because C_in, C_f and the CMFB are inside the cell, the loops can only be broken inside it: three 50 Ohm poly jumpers, 1.65 um square, which is as short as the kit's generator draws (RJ1 and RJ2 at the input gates, RJ3 at the sink gates), are opened, and Tian probes close the loops. The jumpers are the deck's only res_generic_po, so each bench opens them with `alterparam sky130_fd_pr__res_generic_po r = 1e12` and `reset` before its first analysis. That reaches them on the schematic and on the extraction alike, where Magic renumbers the devices, and `show r : resistance` lists in the log the three resistors at 1e12.
 
-The step bench takes the same transfer operating point, opens the input jumpers and steps the two probe sources by plus and minus 0.5 mV, which confirms the differential margin in the time domain.
+The step bench takes the same transfer operating point, with the jumpers open and a 0 V source in place of RJ3 to keep the CMFB loop closed, and steps the two probe sources by plus and minus 0.5 mV, which confirms the differential margin in the time domain. It prints no figures from an operating point that fails the check.
 
 The chargeamp bench holds the reset for 2 us with the CMFB on its 40 ns cycle, then runs four slots: a dark column, a full-scale column after the dark one, a full-scale column after a full-scale one with the reset held through the slot, and the same again stretched to 1 us. reset_error_uv compares the inputs at the release with the same reset held 135 ns longer.
 
@@ -47,7 +47,7 @@ The noise bench integrates .noise above 1 MHz, since lower frequencies are commo
 
 ## Results
 
-All figures come from the schematic. The loop and startup rows are the chain's own and current. The chargeamp, chargeamp_noise and chargeamp_step figures come from the block benches' own timing (a 40 ns CMFB cycle and a bench PMOS follower), taken before the sequencer moved the reset release to slot clock 9, and have not been run again. The chargeamp_step bench is run at the crossings by `make crossings` (doc/crossings.md).
+All figures come from the schematic. The loop and startup rows are the chain's own and current. The chargeamp, chargeamp_noise and chargeamp_step figures come from the block benches' own timing (a 40 ns CMFB cycle and a bench PMOS follower), taken before the sequencer moved the reset release to slot clock 9, and have not been run again. The chargeamp_step bench is run at the crossings by `make crossings` (doc/crossings.md). doc/notes/chargeamp_layout.md gives the step, loop and startup figures of the drawn cell, on its extraction and on the schematic without the estimated loads.
 
 | Figure | Bench | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
