@@ -162,10 +162,23 @@ unit:
 	@echo "measurement tests"
 	@$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
+# Sign off the channel on all cores, and the drawn blocks beside it on two
+# more, each into a log that is printed whole when its run ends
+BLOCK_CONFIGS := $(filter-out signoff/midcol.toml,$(CONFIGS))
+
 test: all unit seq
-	@status=0; for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		signoff run $$config || status=1; \
+	@mkdir -p build/ci
+	@echo "signoff run signoff/midcol.toml, and the block configurations beside it"
+	@status=0; \
+	signoff run signoff/midcol.toml > build/ci/midcol.log 2>&1 & channel=$$!; \
+	for config in $(BLOCK_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		signoff run $$config -j 2 > build/ci/$$name.log 2>&1 || status=1; \
+	done; \
+	wait $$channel || status=1; \
+	for config in $(BLOCK_CONFIGS) signoff/midcol.toml; do \
+		name=$$(basename $$config .toml); \
+		echo "signoff run $$config"; cat build/ci/$$name.log; \
 	done; \
 	echo "Pending items (signoff/pending):"; \
 	if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi; \

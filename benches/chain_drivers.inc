@@ -4,13 +4,18 @@
 vdda vdda 0 pwl(0 0 0.5u {vdd})
 vlogic vdd_logic 0 pwl(0 0 0.5u {vdd_logic})
 
-* Clock and reset from the bench, through 50 Ohm. The clock is a 100 MHz
-* sine, as from an oscillator, whose rising crossing of the bridge threshold
-* falls at 0.25 ns. A pulse source's corners cut the time step at every edge
-* and nearly doubled the run time of every chain deck.
-vclk clk_src 0 sin({vdd_logic/2} {vdd_logic/2} 100meg 0 0 -9)
-rclk clk_src clk 50
-cclk clk 0 5f
+* Clock from the bench, a 100 MHz digital oscillator straight into the
+* sequencer's logic. Its rising edges fall at 1.25 ns + k x 10 ns, where the
+* earlier analog sine clock's threshold crossings, 0.25 ns, met the input
+* bridge's 1 ns delay. An analog clock node cost time points on every cycle
+* (doc/notes/chain_clock_digital.md), and a pulse source's corners cost more
+* (doc/notes/chain_clock_timestep.md).
+vosc osc_cntl 0 1
+aclk osc_cntl clk clk_osc
+.model clk_osc d_osc(cntl_array=[0 2] freq_array=[100e6 100e6] duty_cycle=0.5
++ init_phase=135 rise_delay=1e-12 fall_delay=1e-12)
+
+* Reset from the bench, through 50 Ohm
 vrst_n rst_n_src 0 pwl(0 0 1.0u 0 1.002u {vdd_logic})
 rrst_n rst_n_src rst_n 50
 crst_n rst_n 0 5f

@@ -15,10 +15,13 @@ cbus_r bus_r 0 0.45p
 cbus_s bus_s 0 0.45p
 
 * switch drivers, reset phase with the CMFB clocked every 40 ns
+* The clock stops after 65 cycles, near 2.6 us, so that the reset state recorded at
+* 2.99 us carries no clock feedthrough, as at the sequencer's release
+* (doc/notes/chargeamp_transfer_op_extracted.md).
 vrst rst_drive 0 dc {vdd}
 vrst_b rst_b_drive 0 dc 0
-vp1 p1_drive 0 pulse(0 {vdd} 10n 1.5n 1.5n 8.5n 40n)
-vp2 p2_drive 0 pulse(0 {vdd} 30n 1.5n 1.5n 8.5n 40n)
+vp1 p1_drive 0 pulse(0 {vdd} 10n 1.5n 1.5n 8.5n 40n 65)
+vp2 p2_drive 0 pulse(0 {vdd} 30n 1.5n 1.5n 8.5n 40n 65)
 rrst rst_drive amp_rst 200
 rrst_b rst_b_drive amp_rst_b 200
 rp1 p1_drive cmfb_p1 200
@@ -58,10 +61,12 @@ meas tran supply find v(vdda) at=2.99u
 set supply = $&supply
 alter @vp1[pulse] = [ 0 0 0 1n 1n 1n 1 ]
 alter @vp2[pulse] = [ $supply $supply 0 1n 1n 1n 1 ]
-alter vcc_p dc = $&reset_vcc
-alter vcc_n dc = $&reset_vcc
-alter vin_r dc = $&reset_in_r
-alter vin_s dc = $&reset_in_s
+* Alter takes the measured vectors at full precision: a value substituted as
+* text keeps six digits, which the open loop turns into millivolts.
+alter vcc_p dc = reset_vcc
+alter vcc_n dc = reset_vcc
+alter vin_r dc = reset_in_r
+alter vin_s dc = reset_in_s
 
 * reset-phase noise at the amplifier inputs
 * Noise below 1 MHz is common to the reset release and the sample about 135 ns later, so each integral above 1 MHz is the one that counts.

@@ -49,10 +49,13 @@ cload_n out_n 0 2p
 iamp vdda ibias 20u
 
 * Amplifier in reset, the CMFB clocked every 40 ns
+* The clock stops after 65 cycles, near 2.6 us, so that the reset state recorded at
+* 2.99 us carries no clock feedthrough, as at the sequencer's release
+* (doc/notes/chargeamp_transfer_op_extracted.md).
 vrst rst_drive 0 dc {vdd}
 vrst_b rst_b_drive 0 dc 0
-vp1 p1_drive 0 pulse(0 {vdd} 10n 1.5n 1.5n 8.5n 40n)
-vp2 p2_drive 0 pulse(0 {vdd} 30n 1.5n 1.5n 8.5n 40n)
+vp1 p1_drive 0 pulse(0 {vdd} 10n 1.5n 1.5n 8.5n 40n 65)
+vp2 p2_drive 0 pulse(0 {vdd} 30n 1.5n 1.5n 8.5n 40n 65)
 rrst rst_drive amp_rst 200
 rrst_b rst_b_drive amp_rst_b 200
 rp1 p1_drive cmfb_p1 200
@@ -89,10 +92,12 @@ delete all
 save all
 alter @vp1[pulse] = [ 0 0 0 1n 1n 1n 1 ]
 alter @vp2[pulse] = [ $supply $supply 0 1n 1n 1n 1 ]
-alter vcc_p dc = $&reset_vcc
-alter vcc_n dc = $&reset_vcc
-alter vin_r dc = $&reset_in_r
-alter vin_s dc = $&reset_in_s
+* Alter takes the measured vectors at full precision: a value substituted as
+* text keeps six digits, which the open loop turns into millivolts.
+alter vcc_p dc = reset_vcc
+alter vcc_n dc = reset_vcc
+alter vin_r dc = reset_in_r
+alter vin_s dc = reset_in_s
 alter vrst dc = 0
 alter vrst_b dc = $supply
 op

@@ -10,4 +10,4 @@ The clip lowers every reset sample by 5 to 9 mV during SHR, which the output car
 
 ## Status
 
-The row model_gain compares gains only, so it is not affected, and the photon transfer run takes each column's dark mean off. The offset is left as the column processors' own until a block run of the clip in SHR and of the amplifier's reset release is added. The bench prints both figures (offset_mv and chain_offset_mv) so the gap stays visible.
+Fixed. The model now takes its offset from a dark read through the chain at the same corner, and the project row model_dark holds its dark output within 1 mV of the chain's (doc/notes/model_dark_level.md). The row model_gain compares gains only and was not affected.
