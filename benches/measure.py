@@ -147,6 +147,7 @@ def slot_settling(slots, wave, tolerance=1e-3, slot_s=200e-9):
             raise MeasureError(f"slot {name} has {len(window)} points")
         edge = min(window, key=lambda point: abs(point[0] - (start + slot_s)))
         figures[f"edge_error_{name}_mv"] = 1e3 * (edge[1] - target)
+        figures[f"edge_error_{name}_abs_mv"] = abs(1e3 * (edge[1] - target))
         time, settled = settle(window, target, start, tolerance)
         figures[f"settled_{name}"] = 1 if settled else 0
         figures[f"settle_{name}_ns"] = 1e9 * time

@@ -317,6 +317,136 @@ hand estimates from the kit's model cards.
        includes the reset device's own off current).
      - Project row ``dark_integration`` at every corner.
 
+Review of the first release
+---------------------------
+
+The released channel was read as netlists, layout and waveforms and rerun at
+conditions that CI did not use. Each finding names the run that now covers
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - At ss, 3.0 V and 85 C the read after a dark column was 0.73 mV below
+       its held twin at the sampling edge and left the 1 mV band until
+       262 ns, with only the core drawn.
+     - serious
+     - The dark neighbour's bus level kicks the amplifier's common mode in
+       reset, and part of it stays as a difference on the bus at the
+       release; most of the error does not decay within the reset. Six
+       changes in thirteen runs (CMFB sharing later, reset released later,
+       faster and decoupled follower bias, vref ideal and decoupled) moved
+       it by at most a sixth on the drawn channel, so the sequencer and the
+       circuit keep their timing and sizes. With the pixel, load, clip and
+       shifter drawn the read settles in about 190 ns at that crossing, but
+       the error is not halved (doc/notes/settle_hot_dark_neighbour.md).
+     - Project rows ``settling_after_dark_hot`` (settle bench at slow_cold
+       with 85 C, at most 200 ns) and ``dark_neighbour_error_hot`` (the
+       error at the sampling edge, at most 0.36 mV, half of 0.73 mV, unmet
+       and in signoff/pending), beside the specification's ``settling`` row
+       at slow_cold.
+   * - V2
+     - The model's offset left out the chain's dark level of about -5 to
+       -15 mV.
+     - minor
+     - The model bench reads one dark column through the chain with the fpn
+       bench's own deck at the same corner and takes its offset from it
+       (doc/notes/model_dark_level.md). A block run with its own control
+       timing was tried first and missed by up to 30 mV.
+     - Project row ``model_dark`` (model bench, every corner, at most 1 mV).
+   * - V3
+     - model/model_bench.py solved its own linear systems.
+     - minor
+     - The cubic fits use numpy's least squares; .ci/run installs numpy.
+     - The model bench's unit tests with known answers
+       (tests/test_model_bench.py), run by ``make unit``.
+
+Review of the modes
+-------------------
+
+The plan for the drawn channel, the CI budget, column binning and the slope
+converter was read against the specification. The findings on the modes
+stand open until the mode is built; each names the test that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A summed binned output needs each side to swing 1.05 V at slow_cold,
+       past the amplifier's 0.7 V low limit.
+     - serious
+     - Binning averages each pair on its hold capacitors and keeps C_f.
+     - Open until column binning is built: the binned read bench's gain and
+       INL at every corner, with a pair at full scale.
+   * - M2
+     - With C_f halved the binned noise budget reached at least 328 uV.
+     - serious
+     - With the pair averaged and C_f kept, about 240 uV referred to the
+       mean, with the bin switches' kT/C as a sampled term.
+     - Open until column binning is built: the noise estimate in binned
+       mode.
+   * - M3
+     - A ramp coupled into node a of the converter moves it away from node
+       b, so no column above about 20 mV flips.
+     - serious
+     - The rising ramp is coupled into node b after a step down by the
+       pedestal, with the dummy capacitor on node a.
+     - Open until the slope converter is built: the converter read bench
+       with a mid-scale column.
+   * - M4
+     - A column that never flips counts 4096 clocks, which a 12-bit code
+       reads as 0.
+     - serious
+     - The count window ends one clock before the ramp, so a row saturates
+       at 4095 and two rows at 8190.
+     - Open until the slope converter is built: the counter's bench with two
+       saturated rows, and a column past full scale in the converter read
+       bench.
+   * - M5
+     - The plan's CI budget was exceeded before any mode was added.
+     - minor
+     - Every specification row stays at full count; each chain bench was
+       profiled before it changed (doc/notes/ci_profile.md); the chain
+       decks take a digital clock (doc/notes/chain_clock_digital.md); the
+       C_f fault is aimed at a short bench; the block configurations run
+       beside the channel; .ci/run prints its CPU time.
+     - CI's CPU time and wall time, and each bench's core-minutes, in
+       README.md.
+   * - M6
+     - With C_f halved the binned fpn came near 0.95 mV.
+     - minor
+     - With C_f kept, the normal terms plus the bin switches' injection
+       mismatch, about 0.45 mV.
+     - Open until column binning is built: the binned fpn row at typ, 40
+       samples.
+   * - M7
+     - The shutter is counted in lines, and a converter line is 7.7 times
+       longer, so 33 lines at fast_hot become a 1.3 V dark drop.
+     - minor
+     - The datasheet gives the longest integration in lines for each mode.
+     - Open until the slope converter is built: the leak bench's limit
+       restated for each line length.
+   * - M8
+     - Nothing restarts the amplifier after converter mode.
+     - minor
+     - The first analog line after converter mode is preceded by the 2 us
+       start.
+     - Open until the slope converter is built: a converter-to-normal
+       change in the sequencer bench and in one chain bench.
+
 Departures from the plan
 ------------------------
 
@@ -343,9 +473,9 @@ Departures from the plan
   Every line therefore starts two clocks (20 ns) later after the release
   of rst_n than in the plan, and a hold takes effect two clocks after it
   is sampled.
-* The bench clock is a 100 MHz sine through 50 Ohm, whose threshold
-  crossings are the clock edges, because a pulse source's corners nearly
-  doubled the run time of every chain deck.
-* The noise estimate keeps the schematic of the column processor, while
-  every other chain bench simulates its extraction, because the estimate
-  removes each switch from the noise integral by its schematic name.
+* The bench clock is a 100 MHz digital oscillator straight into the
+  sequencer's logic. A pulse source's corners nearly doubled the run time
+  of every chain deck, and a sine on an analog node held the time step
+  near 0.85 ns throughout.
+* The noise estimate finds its switches by their gate and channel nets, so
+  it reads the extraction of every drawn cell, as the chain benches do.

@@ -206,6 +206,7 @@ class SlotSettlingTest(unittest.TestCase):
         figures = measure.slot_settling(slots, wave)
         self.assertEqual(figures["settled_after_dark"], 0)
         self.assertAlmostEqual(figures["edge_error_after_dark_mv"], -10.1, delta=0.2)
+        self.assertAlmostEqual(figures["edge_error_after_dark_abs_mv"], 10.1, delta=0.2)
         self.assertGreater(figures["settle_ns"], 499)
 
     def test_slot_shorter_than_the_sampling_edge_is_an_error(self):

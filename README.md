@@ -78,13 +78,13 @@ To build everything from source, run the project's own tests and sign off both c
 
 | Cell | Source | Ports |
 |---|---|---|
-| midcol_pixel | xschem | pd rst_b sel_b col vdda vss |
-| midcol_colload | xschem | col ld_en ibias vdda vss |
-| midcol_clip | xschem | col vclamp shr rst_b ibias vdda vss |
-| midcol_sh | xschem | col shs shr clamp bpgnd vclamp hold_s hold_r vdda vss |
-| midcol_dds | xschem | hold_s hold_r col_sel col_sel_b crowbar crowbar_b ibias_sf bus_s bus_r vdda vss |
+| midcol_pixel | xschem, drawn by layout/midcol_pixel.tcl | pd rst_b sel_b col vdda vss |
+| midcol_colload | xschem, drawn by layout/midcol_colload.tcl | col ld_en ibias vdda vss |
+| midcol_clip | xschem, drawn by layout/midcol_clip.tcl | col vclamp shr rst_b ibias vdda vss |
+| midcol_sh | xschem, drawn inside midcol_colproc | col shs shr clamp bpgnd vclamp hold_s hold_r vdda vss |
+| midcol_dds | xschem, drawn inside midcol_colproc | hold_s hold_r col_sel col_sel_b crowbar crowbar_b ibias_sf bus_s bus_r vdda vss |
 | midcol_chargeamp | xschem, drawn by layout/midcol_chargeamp.tcl | bus_s bus_r amp_rst amp_rst_b cmfb_p1 cmfb_p2 ibias out_p out_n vdda vss |
-| midcol_levelshift | xschem | in out out_b vdd_logic vdda vss |
+| midcol_levelshift | xschem, drawn by layout/midcol_levelshift.tcl | in out out_b vdd_logic vdda vss |
 | midcol_colproc | spice/midcol_colproc.spice, drawn by layout/midcol_colproc.tcl | col shs shr clamp bpgnd vclamp col_sel col_sel_b crowbar crowbar_b ibias_sf bus_s bus_r vdda vss |
 | midcol_column | spice/midcol_column.spice | pd rst_b sel_b rst_off_b shut_b ld_en ibias_ld shs shr clamp bpgnd vclamp col_sel col_sel_b crowbar crowbar_b ibias_sf bus_s bus_r vdda vss |
 | midcol_channel | spice/midcol_channel.spice | sixteen columns, the bus and the amplifier |
@@ -119,17 +119,24 @@ model/midcol_model.sv is a real-number SystemVerilog model of the channel, out =
 
 `make ptc` draws 64 frames of Poisson charge at eight light levels, with a fixed seed, through the model for each of the sixteen columns, and recovers the conversion gain from the slope of each column's temporal variance against its mean signal. It fails when the recovered gain differs from the model's own by more than the bias that the model's nonlinearity puts on the fit plus four times the slope's predicted estimation error from 64 frames. tests/test_ptc.py checks that a model patched to double its gain is caught and that a frame set cut short of 64 frames fails.
 
-## Drawn core
+## Drawn channel
 
-layout/midcol_colproc.tcl draws midcol_colproc at the 15 um column pitch, 253 um tall. C_R and C_S are a common-centroid stack of their four 1 pF units (R S S R), the two followers sit side by side in their own wells with dummies, and each switch pair is mirrored about the column centre. signoff/colproc.toml checks its DRC in both decks, its LVS and one row on the core alone (its dark transfer offset). signoff/midcol.toml lists the core with its layout, so every deck that includes spice/midcol_colproc.spice simulates the extraction (capacitance only, from `signoff extract`). The noise estimate keeps the schematic of the core, because it removes each switch from the noise integral by its schematic name. doc/notes/colproc_extraction.md compares the extraction with the estimated loads that it replaced.
+Every leaf cell of the channel is drawn, each by a short Magic Tcl script under layout/ that places the kit's own generated devices (`magic::gencell sky130::...`) and holds only placement, matching and wiring. `make layout` draws them all and runs Magic's DRC on each, and `make png` plots each into doc/.
 
-![midcol_colproc layout](doc/midcol_colproc.png)
+| Cell | Script | Size (um) | Matching | Configuration and its own row |
+|---|---|---|---|---|
+| midcol_colproc | layout/midcol_colproc.tcl | 15 x 253 | C_R and C_S as a common-centroid stack of their four 1 pF units (R S S R); the two followers side by side in their own wells with dummies; each switch pair mirrored about the column centre | signoff/colproc.toml: dark transfer offset of the core |
+| midcol_chargeamp | layout/midcol_chargeamp.tcl | 235.7 x 199.5 | input pair M1 M2 M2 M1 with dummies; each side's C_in and C_f units in one common-centroid array in a ring of dummy units; folding sources, cascodes, sinks and CMFB capacitors mirrored about the differential axis | signoff/chargeamp.toml: closed-loop step time constant into 2 pF, at most 11 ns |
+| midcol_pixel | layout/midcol_pixel.tcl | 15 x 15, tiles by abutment | the node pd on local interconnect only | signoff/pixel.toml: follower gain |
+| midcol_colload | layout/midcol_colload.tcl | 15 wide, below the array | seventeen identical rows with the reference in the middle | signoff/colload.toml: compliance |
+| midcol_clip | layout/midcol_clip.tcl | 15 wide, below the array | clip follower beside its replica in one orientation | signoff/clip.toml: knee above vclamp |
+| midcol_levelshift | layout/midcol_levelshift.tcl | 30.62 x 16.41 | | signoff/levelshift.toml: delay into a full row line at slow_cold |
 
-## Drawn amplifier
+Each block configuration includes the locked signoff/blocks.limits.toml and checks the cell's DRC in both decks, its LVS, and its own row on its extraction at every corner. signoff/midcol.toml lists every leaf with its layout, so every chain bench, the noise estimate and the model's block runs simulate the extraction of all six cells (capacitance only, from `signoff extract`); each run's cells.spice heads every one of them "extracted by Magic". The schematics carry no estimated wire loads any more. Only the array's long lines, which lie outside the drawn cells, stay as estimates: the column line (midcol_column), the row lines (midcol_rowline) and the bus (midcol_busline). The notes doc/notes/colproc_extraction.md, chargeamp_layout.md, pixel_layout.md, load_clip_layout.md and levelshift_layout.md compare each extraction with the schematic.
 
-layout/midcol_chargeamp.tcl draws midcol_chargeamp, 235.7 um by 199.5 um, from the kit's own device generators. The input pair is placed M1 M2 M2 M1 with a dummy at each end, the C_in and C_f units of both sides form one common-centroid array inside a ring of dummy units, and the folding sources, cascodes, sinks and CMFB capacitors are mirrored about the differential axis. signoff/chargeamp.toml checks its DRC in both decks, its LVS, and its closed-loop step time constant in transfer on the extraction at every corner (11 ns at most, from the slot's settling budget). signoff/midcol.toml still simulates the amplifier's schematic, which has lost its estimated loads. doc/notes/chargeamp_layout.md gives the placement, the extraction against the estimates it replaced, and the step, loop and startup figures on both netlists.
+![midcol_colproc layout](doc/midcol_colproc.png) ![midcol_chargeamp layout](doc/midcol_chargeamp.png)
 
-![midcol_chargeamp layout](doc/midcol_chargeamp.png)
+![midcol_pixel layout](doc/midcol_pixel.png) ![midcol_colload layout](doc/midcol_colload.png) ![midcol_clip layout](doc/midcol_clip.png) ![midcol_levelshift layout](doc/midcol_levelshift.png)
 
 ## Sequencer
 
@@ -191,7 +198,7 @@ flow/run_flow.sh takes the sequencer through the kit's stock OpenROAD flow on sk
 | seq | command bench: the sequencer's self-checking testbench and reset test in Icarus | failures, unknown_outputs |
 | flow | command bench: the sequencer through the stock OpenROAD flow, timed at the slow and fast Liberty corners with a 5% derate | slow_setup_ns, slow_hold_ns, fast_setup_ns, fast_hold_ns, violations |
 
-The chain benches start from a supply ramp with no initial conditions, take their 100 MHz clock as a sine through 50 Ohm (doc/notes/chain_clock_timestep.md), measure only lines after the start, switch the light off from each rst to the end of SHR (except the bright columns), and refer gain and nonlinearity to the pixel-node difference at the two sampling instants. Block benches for each leaf cell are in benches/blocks/, and benches/crossings.toml runs them at the corner crossings.
+The chain benches start from a supply ramp with no initial conditions, take their 100 MHz clock from a digital oscillator straight into the sequencer's logic (doc/notes/chain_clock_digital.md), measure only lines after the start, switch the light off from each rst to the end of SHR (except the bright columns), and refer gain and nonlinearity to the pixel-node difference at the two sampling instants. Block benches for each leaf cell are in benches/blocks/, and benches/crossings.toml runs them at the corner crossings.
 
 ## Planted faults
 
