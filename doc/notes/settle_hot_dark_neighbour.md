@@ -29,7 +29,7 @@ Each is one settle run at slow_cold with `--at temp=85` (`signoff sim signoff/mi
 | all six cells extracted | 20 pF from the follower bias line to VDDA | -0.717 | 190.7 | -0.120 |
 | all six cells extracted, digital bench clock | CMFB sharing at clocks 5-6, refresh from 8 | -0.719 | 190.6 | -0.130 |
 | all six cells extracted, digital bench clock | CMFB sharing at clocks 3-4, refresh from 6 | -0.799 | 192.9 | -0.213 |
-| all six cells extracted, digital bench clock | none | E9_DARK | E9_SETTLE | E9_FULL |
+| all six cells extracted, digital bench clock | none | -0.731 | 191.1 | -0.132 |
 
 The first five rows were run before the other cells were drawn; the rest on the drawn channel. The sine and digital bench clocks differ only in the chain decks' time steps (doc/notes/chain_clock_digital.md).
 
