@@ -204,7 +204,8 @@ The chain benches start from a supply ramp with no initial conditions, take thei
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| The n-side CMFB charge-sharing switches of the amplifier close on p1 instead of p2, in the schematic and the layout | tests/faults/cmfb_share_phase.patch | the cm_phase_margin row, through the loop bench's operating-point check |
+| The n-side CMFB charge-sharing switches of the amplifier close on p1 instead of p2, in the schematic and the layout | tests/faults/cmfb_share_phase.patch | not caught on the extraction: a listed miss in signoff/pending (doc/notes/fault_cmfb_share_extracted.md) |
+| The CMFB's reference switches take vbcm in place of vref, in the schematic and the layout | tests/faults/cmfb_reference.patch | the cm_phase_margin row, through the loop bench's operating-point check |
 | A reset capacitor unit's bottom plate is tapped to bot_s in the layout | tests/faults/core.patch | LVS of signoff/colproc.toml |
 | The second C_f unit on each side is entered and drawn at 9.9 um a side in place of 19.85 um, so C_f is 1.0 pF in place of 1.6 pF | tests/faults/cf_small_unit.patch | the model_transfer_gain row (the model's own gain, from the block runs) |
 | The crowbar closes at slot clock 9, one clock early, on the amplifier's reset release | tests/faults/seq_crowbar_early.patch | the sequencer_bench row |
