@@ -77,7 +77,7 @@ ptc: build/model/params_typ.txt
 
 # Write the datasheet's tables and plots from the sign-off runs
 DATASHEET_RUN ?= build/signoff/midcol
-DATASHEET_VALUES ?= build/signoff/midcol/spec/values.csv build/signoff/colproc/spec/values.csv
+DATASHEET_VALUES ?= $(patsubst signoff/%.toml,build/signoff/%/spec/values.csv,$(CONFIGS))
 PTC_RUN ?= build/ptc
 
 datasheet:

@@ -722,7 +722,8 @@ def parser():
 def main(argv):
     arguments = parser().parse_args(argv)
     if not arguments.config:
-        arguments.config = [ROOT / "signoff" / "midcol.toml", ROOT / "signoff" / "colproc.toml"]
+        arguments.config = sorted(path for path in (ROOT / "signoff").glob("*.toml")
+                                  if not path.name.endswith(".limits.toml"))
     try:
         failures = build(arguments)
     except DatasheetError as error:

@@ -1,6 +1,6 @@
 # midcol
 
-midcol is one column readout channel for the image sensor of a telescope guider, on SKY130. Sixteen columns of 3T photodiode pixels share one fully differential charge amplifier. Each column reads its pixel through a p-type source-follower delta double sampling (DDS) stage: the reset and signal samples are shorted through the same pair of followers by a crowbar switch, so the followers' threshold spread cancels and no trim is needed. A SystemVerilog sequencer at 1.8 V runs every switch through level-shifting gate drivers at the analog supply (3.0 to 3.6 V). The column processor (the sample-and-hold and the DDS stage with their switches) is drawn in Magic at the 15 um column pitch. CI signs off its layout in signoff/colproc.toml, and every chain bench in signoff/midcol.toml simulates its extraction. A real-number SystemVerilog model, parameterised from block runs at each corner, carries the records too long for the transistors, such as the photon transfer curve.
+midcol is one column readout channel for the image sensor of a telescope guider, on SKY130. Sixteen columns of 3T photodiode pixels share one fully differential charge amplifier. Each column reads its pixel through a p-type source-follower delta double sampling (DDS) stage: the reset and signal samples are shorted through the same pair of followers by a crowbar switch, so the followers' threshold spread cancels and no trim is needed. A SystemVerilog sequencer at 1.8 V runs every switch through level-shifting gate drivers at the analog supply (3.0 to 3.6 V). Every leaf cell is drawn in Magic from the kit's own device generators: the column processor (the sample-and-hold and the DDS stage with their switches) at the 15 um column pitch, the pixel as a 15 um tile, the column load and the clip below the array, the amplifier and the level shifter. CI signs off each layout in a configuration of its own, and every chain bench in signoff/midcol.toml simulates the extraction of all six. A real-number SystemVerilog model, parameterised from block runs at each corner, carries the records too long for the transistors, such as the photon transfer curve.
 
 ```
  pixel row, 512 rows            x16 columns                                 one per channel

@@ -225,9 +225,22 @@ Without the clamp, by a hand estimate of the design review (finding R16 of doc/d
 
 ## Layout
 
-The column processor (the sample-and-hold and the DDS stage with their switches) is drawn at the 15 um column pitch, 253 um tall. C_R and C_S are a common-centroid stack of four 1 pF units (R S S R), and the two followers sit side by side in their own wells with dummies. The plot is turned on its side.
+Every leaf cell of the channel is drawn in Magic from the kit's own device generators, and every figure of the results table that names "extracted" comes from the extraction of all six (capacitance only). The array's long lines, outside the cells, stay as estimates: the 7.68 mm column line, the row lines and the 240 um bus.
 
-![midcol_colproc layout](midcol_colproc.png)
+| Cell | Size (um) | Matching |
+|---|---|---|
+| midcol_colproc, the sample-and-hold and the DDS stage | 15 x 253, at the column pitch | C_R and C_S as a common-centroid stack of four 1 pF units (R S S R); the two followers side by side in their own wells with dummies |
+| midcol_chargeamp | 235.7 x 199.5, one a channel | input pair M1 M2 M2 M1 with dummies; C_in and C_f of both sides in one common-centroid array inside a ring of dummy units; the folding sources, cascodes and CMFB mirrored about the differential axis |
+| midcol_pixel | 15 x 15, tiled | the node pd on local interconnect only |
+| midcol_colload | 15 wide, below the array | seventeen identical rows, reference in the middle |
+| midcol_clip | 15 wide, below the array | the clip follower beside its replica, in one orientation |
+| midcol_levelshift | 30.62 x 16.41, one a control line | |
+
+Tall cells are plotted on their side.
+
+![midcol_colproc layout](midcol_colproc.png) ![midcol_chargeamp layout](midcol_chargeamp.png)
+
+![midcol_pixel layout](midcol_pixel.png) ![midcol_colload layout](midcol_colload.png) ![midcol_clip layout](midcol_clip.png) ![midcol_levelshift layout](midcol_levelshift.png)
 
 ## Results
 
