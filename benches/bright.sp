@@ -64,11 +64,6 @@ set num_threads=1
 set xtrtol=7
 option reltol=1e-4
 
-* Give Newton up to 50 iterations at a time point before the step is cut.
-* One mismatch sample, under a fully loaded machine, once collapsed its step
-* at a driver edge with the default 10 (doc/notes/chain_timestep_collapse.md).
-option itl4=50
-
 * Solve with KLU, which runs these decks about a fifth faster than Sparse 1.3
 option klu
 save out_p out_n shs shr bpgnd sample vdda pd6 x0.xproc.hold_s x0.xproc.hold_r x1.xproc.hold_s x1.xproc.hold_r x2.xproc.hold_s x2.xproc.hold_r x3.xproc.hold_s x3.xproc.hold_r x4.xproc.hold_s x4.xproc.hold_r x5.xproc.hold_s x5.xproc.hold_r x6.xproc.hold_s x6.xproc.hold_r

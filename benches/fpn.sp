@@ -30,15 +30,12 @@ set num_threads=1
 set xtrtol=7
 option reltol=1e-4
 
-* Give Newton up to 50 iterations at a time point before the step is cut.
-* One mismatch sample, under a fully loaded machine, once collapsed its step
-* at a driver edge with the default 10 (doc/notes/chain_timestep_collapse.md).
-option itl4=50
-
 * Solve with KLU, which runs these decks about a fifth faster than Sparse 1.3
 option klu
 save pd0 out_p out_n shs shr sample vdda
-tran 0.2n 5.85u 0 1n
+* Cap the step at 0.5 ns. With 1 ns, one slow_cold mismatch sample collapsed
+* its step at a CMFB driver edge in the start (doc/notes/chain_timestep_collapse.md).
+tran 0.2n 5.85u 0 0.5n
 rusage all > rusage.txt
 
 * Take the dark output at the falling edge of sample in slot 0 of line 1

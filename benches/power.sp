@@ -88,11 +88,6 @@ set xtrtol=7
 
 * Solve with KLU, which runs these decks about a fifth faster than Sparse 1.3
 option klu
-
-* Give Newton up to 50 iterations at a time point before the step is cut.
-* One mismatch sample, under a fully loaded machine, once collapsed its step
-* at a driver edge with the default 10 (doc/notes/chain_timestep_collapse.md).
-option itl4=50
 save vdda vdd_logic i(vdda) i(vlogic) sel_b
 tran 0.2n 9.1u 0 1n
 rusage all > rusage.txt

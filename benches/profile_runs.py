@@ -52,11 +52,11 @@ def read_rusage(path):
 
 
 def run_seconds(folder):
-    """Wall time of one run, from its deck or command log to its last written file."""
+    """Wall time of one run, from its deck, or its command bench's command line, to its last written file."""
     files = [path for path in Path(folder).iterdir() if path.is_file() and not path.is_symlink()]
-    starts = [path.stat().st_mtime for path in files if path.name in ("run.sp", "run.log.cmd")]
+    starts = [path.stat().st_mtime for path in files if path.name in ("run.sp", "run.log.cmd", "command.log.cmd")]
     if not starts:
-        raise ProfileError(f"{folder}: no run.sp or run.log.cmd, so no start time")
+        raise ProfileError(f"{folder}: no run.sp, run.log.cmd or command.log.cmd, so no start time")
     end = max(path.stat().st_mtime for path in files)
     return max(0.0, end - min(starts))
 

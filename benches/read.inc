@@ -61,11 +61,6 @@ set num_threads=1
 set xtrtol=7
 option reltol=1e-4
 
-* Give Newton up to 50 iterations at a time point before the step is cut.
-* One mismatch sample, under a fully loaded machine, once collapsed its step
-* at a driver edge with the default 10 (doc/notes/chain_timestep_collapse.md).
-option itl4=50
-
 * Solve with KLU, which runs these decks about a fifth faster than Sparse 1.3
 option klu
 save pd0 pd1 pd2 pd3 out_p out_n shs shr sample vdda shut_far x0.pd_wait

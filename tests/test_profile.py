@@ -68,6 +68,20 @@ class ProfileTest(unittest.TestCase):
                 self.assertTrue(rows[0].startswith(f"| {dearer} "))
                 self.assertIn("| 20106 | 28% | 3.68 | 76% |", run_profile.table(benches))
 
+    def test_command_bench_timed_from_its_command_line(self):
+        print("profile: a command bench's run, from command.log.cmd to its last file")
+        with tempfile.TemporaryDirectory() as folder:
+            run = Path(folder) / "model" / "typ"
+            run.mkdir(parents=True)
+            command, log = run / "command.log.cmd", run / "command.log"
+            command.write_text("python3 model/model_bench.py\n")
+            log.write_text("log\n")
+            os.utime(command, (1000.0, 1000.0))
+            os.utime(log, (1780.0, 1780.0))
+            benches = run_profile.profile(folder)
+            self.assertAlmostEqual(benches["model"]["seconds"], 780.0)
+            self.assertEqual(benches["model"]["profiled"], 0)
+
     def test_run_without_start_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             run = Path(folder) / "fpn" / "typ"

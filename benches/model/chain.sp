@@ -41,11 +41,6 @@ set num_threads=1
 * Keep the chain benches' solver settings
 set xtrtol=7
 option reltol=1e-4
-
-* Give Newton up to 50 iterations at a time point before the step is cut.
-* One mismatch sample, under a fully loaded machine, once collapsed its step
-* at a driver edge with the default 10 (doc/notes/chain_timestep_collapse.md).
-option itl4=50
 option klu
 save pd0 pd1 pd2 out_p out_n shs shr sample vdda
 tran 0.2n 6.25u 0 1n
