@@ -148,7 +148,9 @@ def simulated_source(run, bench, source):
     also where a listed layout put its extraction into the run's cells, so
     each run's cells.spice is read for the extraction's title line.
     """
-    if source != "schematic":
+    # "configured" (read as logic) is also what signoff says of a bench whose
+    # listed cells all have layouts, so it too is checked for an extraction
+    if source not in ("schematic", "logic"):
         return source
     cells = sorted((Path(run) / "spec" / bench).glob("*/cells.spice"))
     extracted = any(EXTRACTION_MARK in path.read_text() for path in cells)

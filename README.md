@@ -14,30 +14,49 @@ midcol is one column readout channel for the image sensor of a telescope guider,
 
 ## Results
 
-Every figure below comes from one run of `make test` (CI) on a clean clone of commit e08bbbc, on 8 cores, which ended SIGNOFF PASS on both configurations in 3779 s. "Extracted" means that the column processor is its extracted layout (capacitance only) and every other block is its schematic; each chain run's cells.spice holds Magic's extraction, although signoff's own tables label every row of a configuration of kind models "schematic". The corners are those of signoff/midcol.limits.toml: typ (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C) and fast_hot (ff, 3.6 V, 85 C). doc/datasheet.md has the same table, written by doc/datasheet.py from that run, and `python3 benches/results_table.py build/signoff/midcol/spec/values.csv build/signoff/colproc/spec/values.csv` prints the rows of any run.
+The figures below come from the CI runs of `make test` on clean clones of commits 888ce08 and f314117, on 8 cores with an empty HOME, which gave the same figures for every row that both measured (every chain deck is repeatable under signoff's start-up file). Both ended SIGNOFF PASS on the six block configurations and SIGNOFF FAIL on signoff/midcol.toml, because one fpn run (slow_cold, mismatch sample 20) stopped with a collapsed time step (doc/notes/chain_timestep_collapse.md). Commit f9f2492 caps the fpn deck's step at 0.5 ns, and `signoff sim signoff/midcol.toml fpn --corner slow_cold` on that commit ran all 40 samples. The fpn row's slow_cold figure comes from that run; its typ and fast_hot figures are the sigma of the 40 dark reads of each corner in the CI run of f314117 (1 ns step), computed from the runs' logs with the same sample statistic, since signoff reported no value for a row with a failed run. Individual dark reads moved by up to 1 mV between the 1 ns and 0.5 ns steps at slow_cold (doc/notes/chain_timestep_collapse.md), so the fpn figures carry numerical spread as well as mismatch. The whole CI was not run on f9f2492. "Extracted" means that all six drawn cells are their extractions (capacitance only), as each run's cells.spice says, although signoff's own tables label the rows of a configuration of kind models "schematic". The corners are those of signoff/midcol.limits.toml: typ (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C) and fast_hot (ff, 3.6 V, 85 C). doc/datasheet.md has the same rows, and `python3 benches/results_table.py build/signoff/midcol/spec/values.csv` prints the rows of any run.
 
 | Row | Limit | typ | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|
 | Ramp read (function) | pass | pass | pass | pass | extracted |
-| Gain, pixel node to output | 0.85 to 1.15 V/V | 1.046 | 1.048 | 1.039 | extracted |
-| INL over a 1.0 V swing | 1 %FS | 0.117 | 0.118 | 0.202 | extracted |
-| Fixed-pattern noise, sigma of 40 samples | 1.0 mV (stretch 0.5) | 0.339 | 0.314 | 0.348 | extracted |
-| Settling after a dark and after a full-scale column | 200 ns | | 166.9, 163.3 | | extracted |
-| Power of sixteen columns and the amplifier | 4.4 mW | 3.39 | | | extracted |
-| Read noise, an estimate from .noise plus sampled kT/C | 300 uV | 218.7 | 194.2 | 252.3 | schematic core |
-| Phase margin, differential and common mode | 60 deg | 102.5, 91.6 | 103.4, 92.8 | 100.6, 90.9 | extracted |
-| Start-up from a 0 V supply ramp | pass | pass | pass | pass | schematic |
-| Model gain against the transistor chain | 1 % | 0.031 | 0.188 | 0.219 | model, extracted block runs |
-| Model's own gain | 0.85 to 1.15 V/V | 1.043 | 1.045 | 1.037 | model, extracted block runs |
-| Longest integration within a 0.2 V dark drop | 33 lines | 512 | 512 | 40 | schematic pixel |
-| Hot read on a 0.2 V dark drop: gain, INL (at 3.6 V; at 3.0 V) | as above | | | 1.041, 0.138; 1.030, 0.429 | extracted |
-| Bright light at 3.0 V: lowest hold node, dark shift, bright margin | 0 V, 0.1 mV, 0 mV | | 0.062 V, 0.0002 mV, 94.1 mV | 0.077 V, 0.0029 mV, 156.7 mV | extracted |
-| Core's dark transfer offset (signoff/colproc.toml) | 1.0 mV | -0.212 | -0.167 | -0.258 | extracted |
+| Gain, pixel node to output | 0.85 to 1.15 V/V | 1.044 | 1.046 | 1.037 | extracted |
+| INL over a 1.0 V swing | 1 %FS | 0.116 | 0.114 | 0.202 | extracted |
+| Fixed-pattern noise, sigma of 40 samples | 1.0 mV (stretch 0.5) | 0.333 | 0.406 | 0.373 | extracted |
+| Settling after a dark and after a full-scale column | 200 ns | | 171.0, 166.8 | | extracted |
+| Settling after a dark column at 85 C (project row) | 200 ns | | 191.1 | | extracted |
+| Error left by a dark neighbour at 85 C (project row, unmet) | 0.36 mV | | 0.731 | | extracted |
+| Power of sixteen columns and the amplifier | 4.4 mW | 3.43 | | | extracted |
+| Read noise, an estimate from .noise plus sampled kT/C | 300 uV | 218.6 | 193.6 | 253.7 | extracted |
+| Phase margin, differential and common mode | 60 deg | 101.3, 92.0 | 102.1, 93.1 | 99.6, 91.4 | extracted |
+| Start-up from a 0 V supply ramp | pass | pass | pass | pass | extracted |
+| Model gain against the transistor chain | 1 % | 0.031 | 0.192 | 0.222 | model, extracted block runs |
+| Model's own gain (project row) | 0.85 to 1.15 V/V | 1.040 | 1.043 | 1.034 | model, extracted block runs |
+| Model's dark output against the chain's (project row) | 1 mV | 0.042 | 0.009 | 0.431 | model, extracted block runs |
+| Longest integration within a 0.2 V dark drop (project row) | 33 lines | 512 | 512 | 47 | extracted pixel |
+| Hot read on a 0.2 V dark drop: gain, INL (at 3.6 V; at 3.0 V) | as above | | | 1.039, 0.137; 1.027, 0.426 | extracted |
+| Bright light at 3.0 V: lowest hold node, dark shift, bright margin | 0 V, 0.1 mV, 0 mV | | 0.070 V, 0.011 mV, 87.5 mV | 0.086 V, 0.008 mV, 148.7 mV | extracted |
+| Core's dark transfer offset (signoff/colproc.toml) | 1.0 mV | -0.212 | -0.167 | -0.258 | extracted core |
+| Amplifier's step time constant into 2 pF (signoff/chargeamp.toml) | 11 ns | 6.47 | 5.93 | 7.07 | extracted amplifier |
+| Pixel follower gain (signoff/pixel.toml) | 0.722 to 0.976 V/V | 0.867 | 0.867 | 0.866 | extracted pixel |
+| Column load compliance (signoff/colload.toml) | 0.35 V | 0.295 | 0.271 | 0.323 | extracted load |
+| Clip knee above vclamp (signoff/clip.toml) | 0 to 0.18 V | 0.116 | 0.107 | 0.127 | extracted clip |
+| Row line delay through the level shifter (signoff/levelshift.toml) | 10 ns | 6.81 | 7.60 | 6.48 | extracted shifter |
 | Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, Icarus |
 | Sequencer slack, setup and hold, slow and fast Liberty, 5% derate | 0 ns | slow 3.155, 0.487; fast 7.132, 0.108 | | | logic, routed |
 | Sequencer routing, antenna, DRC, slew and cap violations | 0 | 0 | | | logic, routed |
 
-The core's DRC is clean in both decks and its LVS matches. All four planted faults were caught in that run. signoff/pending, which `make test` prints, is empty: every row of the specification is met and every part of it is built. The corner crossings (doc/crossings.md) were run once, outside CI.
+Every drawn cell's DRC is clean in both decks and its LVS matches. Of the five planted faults, four were caught; the CMFB sharing fault is no longer caught on the amplifier's extraction and stands in signoff/pending as a listed miss (doc/notes/fault_cmfb_share_extracted.md). signoff/pending, which `make test` prints, also holds the unmet row dark_neighbour_error_hot and the two parts of the specification's later work that are not built: column binning and the slope converter.
+
+### Extraction against schematic
+
+| Figure | Limit | Schematic | Extracted | Margin, schematic | Margin, extracted |
+|---|---|---|---|---|---|
+| Settling after a dark column, slow_cold (ns) | 200 | 165.1 | 171.0 | 34.9 | 29.0 |
+| Settling after a dark column, slow_cold at 85 C (ns) | 200 | 183.3 | 191.1 | 16.7 | 8.9 |
+| Read noise estimate, fast_hot (uV) | 300 | 252.6 | 253.7 | 47.4 | 46.3 |
+| Read noise estimate, typ, slow_cold (uV) | 300 | 219.0, 194.4 | 218.6, 193.6 | 81.0, 105.6 | 81.4, 106.4 |
+
+The schematic figures come from `signoff sim signoff/midcol.toml settle --corner slow_cold --schematic` and `signoff sim signoff/midcol.toml noise --schematic` on f314117, the extracted ones from the CI runs. On the schematic every cell is its xschem netlist (the column processor from spice/midcol_colproc.spice) with no estimated wire loads; only the column line, the row lines and the bus are estimates in both.
 
 ## Running
 
@@ -51,7 +70,21 @@ To build everything from source, run the project's own tests and sign off both c
 
     make test
 
-`make test` is what CI runs (.ci/run). On a clean clone on 8 cores it took 3779 s (63 minutes), and 3841 s on the next commit, which changed only documents and the datasheet script and gave the same figures, about twice the 30 minutes that it aims at, with every row at full count. The build, the unit tests, make seq and signoff/colproc.toml take about 5 minutes. signoff/midcol.toml's rows took 2824 s: the 120 mismatch samples of the fpn bench, about 1.7 minutes each on one core, fill the 8 cores for about 25 minutes, and the single runs queued after them form the tail: power (16 minutes at typ), settle (14), read and read_hot (13 each) and bright (11 to 12). Its three planted faults took another 819 s, most of it the model bench rerun at three corners for the C_f fault. The chain decks take their clock as a sine, which halved their run time (doc/notes/chain_clock_timestep.md), and the heavy transient decks use the KLU solver.
+`make test` is what CI runs (.ci/run). It builds and tests everything, then signs off signoff/midcol.toml on all cores and the six block configurations beside it on two more, and prints each log whole, then signoff/pending. .ci/run prints CI's CPU time, the sum of its children's user and system time, as its last line. On a clean clone of 888ce08 on 8 cores it took 60.0 minutes and 25,067 s of CPU (417.8 core-minutes), against an aim of 240 core-minutes that is not reached; f314117 took 76.9 minutes and 25,802 s of CPU (430.0 core-minutes), slowed by other runs beside it on the same machine. Every row of the specification runs at full count, fpn with its 40 mismatch samples at each corner. The run-minutes of each bench of signoff/midcol.toml in the run of 888ce08 (benches/profile_runs.py; each run's wall time on its own core):
+
+| Bench | Runs | Run-minutes | Share |
+|---|---|---|---|
+| fpn | 120 | 225.2 | 55% |
+| read | 3 | 50.0 | 12% |
+| settle | 2 | 31.1 | 8% |
+| model | 3 | 29.6 | 7% |
+| read_hot | 2 | 25.3 | 6% |
+| bright | 2 | 23.0 | 6% |
+| power | 1 | 19.2 | 5% |
+| model_transfer, flow, noise, loop, startup, seq, leak | 17 | 8.4 | 2% |
+| total | | 411.8 | |
+
+The build, unit tests, make seq, the block configurations and the planted faults take the rest, a few core-minutes. doc/notes/ci_profile.md gives each deck's time points, rejected points and device-loading share, the levers tried, and what sets the cost and the wall time. The chain decks take their clock from a digital oscillator straight into the sequencer's logic (doc/notes/chain_clock_digital.md), which cut the fpn run by 28%, and the heavy transient decks use the KLU solver. The fpn deck's step is capped at 0.5 ns since f9f2492 (doc/notes/chain_timestep_collapse.md), which adds to its share; the whole CI has not been run on that commit.
 
 | Target | What it does |
 |---|---|
@@ -104,18 +137,17 @@ The kit's photodiode leaks about 12 pA (net of the reset device's own leakage) a
 
 | Corner | Dark current (fA) | Node (fF) | Longest integration (lines of 6 us) |
 |---|---|---|---|
-| typ | 35.5 | 16.53 | 512, a whole frame |
-| slow_cold | 0.077 | 18.50 | 512, a whole frame |
-| fast_hot | 11872 | 14.46 | 40 (240 us) |
-| fast_hot at 3.0 V | 11872 | 15.21 | 42 (252 us) |
+| typ | 35.5 | 18.80 | 512, a whole frame |
+| slow_cold | 0.078 | 20.77 | 512, a whole frame |
+| fast_hot | 11872 | 16.75 | 47 (282 us) |
 
-These come from the leak bench on the schematic of the pixel (`signoff sim signoff/midcol.toml leak --corner CORNER`), with the column held at VDDA so that the follower adds no gate capacitance. CI holds the fast_hot figure to at least 33 lines (project row dark_integration).
+These come from the leak bench on the extracted pixel in the CI run of 888ce08 (build/signoff/midcol/spec/leak), with the column held at VDDA so that the follower adds no gate capacitance. The drawn pixel's node is about 2.3 fF larger than the schematic's (doc/notes/pixel_layout.md), which lowers the conversion gain and lengthens the longest integration from 40 to 47 lines at fast_hot. The datasheet gives the same at 3.0 V and over temperature. CI holds the fast_hot figure to at least 33 lines (project row dark_integration).
 
 The read_hot bench reads the whole ramp on top of a 0.2 V dark drop at fast_hot, at 3.6 V and at 3.0 V.
 
 ## Model and photon transfer
 
-model/midcol_model.sv is a real-number SystemVerilog model of the channel, out = G (v + a2 v^2 + a3 v^3) + offset + o_col[k], with v the pixel-node difference, charge converted to v through the pixel's node capacitance, and o_col a seeded Gaussian offset for each of the sixteen columns. The model bench (model/model_bench.py) takes its parameters from block runs at the corner it is given, each block loaded by its next stage: a DC sweep of the pixel through the column onto C_S with the node capacitance from an AC run, the column processor's transfer and the amplifier's closed-loop gain in the held transfer state, and four mismatched column processors for the offset and its spread. It then reads a ramp through the model in Icarus and three pixel levels through the transistor chain, and prints the model's gain against the chain's (model_gain). The model's own gain is held to the specification's gain limits too (model_transfer_gain), which is the row that the planted C_f fault fails.
+model/midcol_model.sv is a real-number SystemVerilog model of the channel, out = G (v + a2 v^2 + a3 v^3) + offset + o_col[k], with v the pixel-node difference, charge converted to v through the pixel's node capacitance, and o_col a seeded Gaussian offset for each of the sixteen columns. The model bench (model/model_bench.py) takes its parameters from block runs at the corner it is given, each block loaded by its next stage: a DC sweep of the pixel through the column onto C_S with the node capacitance from an AC run, the column processor's transfer and the amplifier's closed-loop gain in the held transfer state, four mismatched column processors for the column offsets' spread, and a dark read of one column through the chain with the fpn bench's own deck for the offset, the chain's dark level (doc/notes/model_dark_level.md). It then reads a ramp through the model in Icarus and three pixel levels through the transistor chain, and prints the model's gain against the chain's (model_gain). The model's own gain is held to the specification's gain limits too (model_transfer_gain), which is the row that the planted C_f fault fails, and its dark output is held within 1 mV of the chain's dark read (model_dark).
 
 `make ptc` draws 64 frames of Poisson charge at eight light levels, with a fixed seed, through the model for each of the sixteen columns, and recovers the conversion gain from the slope of each column's temporal variance against its mean signal. It fails when the recovered gain differs from the model's own by more than the bias that the model's nonlinearity puts on the fit plus four times the slope's predicted estimation error from 64 frames. tests/test_ptc.py checks that a model patched to double its gain is caught and that a frame set cut short of 64 frames fails.
 

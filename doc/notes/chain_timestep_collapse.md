@@ -13,7 +13,7 @@ Each is the deck of that sample, run with signoff's start-up file (SPICE_USERINI
 | Change | Result | Dark output (mV) | Elapsed (s) |
 |---|---|---|---|
 | none | stops at 1.842 us | | |
-| `option itl4=50` (50 Newton iterations a point in place of 10) | stops at 1.842 us (in the CI run of f314117) | | |
+| `option itl4=50` (50 Newton iterations a point in place of 10) | stops at 1.842 us (in the CI run of f314117, and dropped since) | | |
 | `option method=gear` | runs through | -12.444 | 189 |
 | `option gmin=1e-11` | runs through | -10.194 | 154 |
 | step capped at 0.5 ns in place of 1 ns | runs through | -13.112 | 172 |
@@ -23,3 +23,7 @@ Without signoff's start-up file the deck reads -13.025 mV. Gear integration move
 ## Fix
 
 benches/fpn.sp caps the step at 0.5 ns. The other chain decks keep 1 ns, since none of their runs has stopped. The fpn deck now costs more time points a run; doc/notes/ci_profile.md gives its share.
+
+## Result, and what it showed
+
+`signoff sim signoff/midcol.toml fpn --corner slow_cold` on f9f2492 ran all 40 samples, sample 20 reading -13.112 mV, and gave a sigma of 0.406 mV. The same 39 samples that ran in the CI run of f314117 with the 1 ns cap differ from these by -0.97 to +1.17 mV, with a spread of 0.46 mV, while their sigma there was 0.460 mV. A single dark read through the chain therefore moves by up to a millivolt with the time step alone at slow_cold, far more than the 0.14 mV seen at typ on the schematic core (doc/notes/chain_clock_timestep.md), and the fpn figure at slow_cold carries that numerical spread on top of the mismatch. This is open: the fpn rows pass with either step, but their figure is not yet a clean measure of mismatch at slow_cold.

@@ -39,4 +39,27 @@ Every specification row stays at full count: fpn has its 40 mismatch samples at 
 
 ## Whole CI
 
-The whole CI run's core-minutes per bench, its CPU time and its wall time are in README.md ("Running"), from benches/profile_runs.py on that run.
+The CI run of commit 888ce08 on a clean clone, 8 cores, empty HOME, took 60.0 minutes of wall time and 25,067 s of CPU, 417.8 core-minutes, as .ci/run printed last, against the 240 core-minute aim. benches/profile_runs.py on its build/signoff/midcol/spec gives each bench's run-minutes (each run's wall time on its own core, from its first to its last file, so slightly more than its CPU on a loaded machine):
+
+| Bench | Runs | Run-minutes | Time points a run | Rejected | Iterations a point | Device load |
+|---|---|---|---|---|---|---|
+| fpn | 120 | 225.2 | 16,086 | 20% | 3.35 | 71% |
+| read | 3 | 50.0 | 40,132 | 22% | 3.37 | 74% |
+| settle | 2 | 31.1 | 63,134 | 21% | 3.30 | 73% |
+| model | 3 | 29.6 | 17,932 | 21% | 3.37 | 73% |
+| read_hot | 2 | 25.3 | 39,566 | 21% | 3.40 | 74% |
+| bright | 2 | 23.0 | 21,280 | 21% | 3.40 | 74% |
+| power | 1 | 19.2 | 15,845 | 14% | 3.44 | 75% |
+| model_transfer | 3 | 2.4 | | | | |
+| flow | 1 | 2.3 | | | | |
+| noise | 3 | 1.7 | | | | |
+| loop | 3 | 1.2 | | | | |
+| startup | 3 | 0.8 | | | | |
+| seq, leak | 4 | under 0.1 | | | | |
+| total | | 411.8 | | | | |
+
+Outside this table CI also ran the build, the unit tests, make seq with its fpn run through d_cosim, the six block configurations (beside the channel on two cores, all done within its first 12 minutes) and the planted faults (80 s). The table's total comes close to the whole CPU time because run-minutes overstate each run's CPU a little on a loaded machine.
+
+What sets the cost: the 120 fpn runs are 55% of it, each a 5.85 us transient of one extracted column, the extracted amplifier and thirteen gate drivers, 71% of it loading devices. The aim of 240 core-minutes is not reached: it would need the fpn runs under about 0.9 core-minutes each with every other bench as it is, against 1.9. What sets the wall time: the long single runs (power 19 minutes, read about 17 a corner, settle about 16, read_hot about 13, bright about 12) start only after the fpn samples of the rows listed before them, so the run ends with about 20 minutes in which fewer than 8 cores are busy.
+
+The fpn deck's step has since been capped at 0.5 ns (doc/notes/chain_timestep_collapse.md), which costs it more time points a run; that commit's whole CI was not run, and the fpn runs at each corner of it are recorded in README.md.
