@@ -70,21 +70,21 @@ To build everything from source, run the project's own tests and sign off both c
 
     make test
 
-`make test` is what CI runs (.ci/run). It builds and tests everything, then signs off signoff/midcol.toml on all cores and the six block configurations beside it on two more, and prints each log whole, then signoff/pending. .ci/run prints CI's CPU time, the sum of its children's user and system time, as its last line. On a clean clone of 888ce08 on 8 cores it took 60.0 minutes and 25,067 s of CPU (417.8 core-minutes), against an aim of 240 core-minutes that is not reached; f314117 took 76.9 minutes and 25,802 s of CPU (430.0 core-minutes), slowed by other runs beside it on the same machine. Every row of the specification runs at full count, fpn with its 40 mismatch samples at each corner. The run-minutes of each bench of signoff/midcol.toml in the run of 888ce08 (benches/profile_runs.py; each run's wall time on its own core):
+`make test` is what CI runs (.ci/run). It builds and tests everything, then signs off signoff/midcol.toml on all cores and the six block configurations beside it on two more, and prints each log whole, then signoff/pending. .ci/run prints CI's CPU time, the sum of its children's user and system time, as its last line. On a clean clone of 888ce08 on 8 cores it took 60.0 minutes and 25,067 s of CPU (417.8 core-minutes), against an aim of 240 core-minutes that is not reached; f314117 took 76.9 minutes and 25,802 s of CPU (430.0 core-minutes), slowed by other runs beside it on the same machine. Every row of the specification runs at full count, fpn with its 40 mismatch samples at each corner. The run-minutes of each bench of signoff/midcol.toml in the last clean-clone run, of f314117 (benches/profile_runs.py on its build/signoff/midcol/spec; each run's wall time on its own core). Other runs of mine shared the machine during its last half hour, so the long single runs at the end (settle, read_hot, model, bright, power) read up to twice their own CPU, and the table sums to 531 against the 430 core-minutes of CPU that .ci/run printed; the run of 888ce08, alone on the machine, gave 411.8 in all, with fpn 225.2, read 50.0, settle 31.1, model 29.6, read_hot 25.3, bright 23.0 and power 19.2 (doc/notes/ci_profile.md).
 
 | Bench | Runs | Run-minutes | Share |
 |---|---|---|---|
-| fpn | 120 | 225.2 | 55% |
-| read | 3 | 50.0 | 12% |
-| settle | 2 | 31.1 | 8% |
-| model | 3 | 29.6 | 7% |
-| read_hot | 2 | 25.3 | 6% |
-| bright | 2 | 23.0 | 6% |
-| power | 1 | 19.2 | 5% |
+| fpn | 120 | 230.3 | 43% |
+| settle | 2 | 60.6 | 11% |
+| read_hot | 2 | 54.8 | 10% |
+| read | 3 | 51.1 | 10% |
+| model | 3 | 48.5 | 9% |
+| bright | 2 | 43.6 | 8% |
+| power | 1 | 33.8 | 6% |
 | model_transfer, flow, noise, loop, startup, seq, leak | 17 | 8.4 | 2% |
-| total | | 411.8 | |
+| total | | 531.0 | |
 
-The build, unit tests, make seq, the block configurations and the planted faults take the rest, a few core-minutes. doc/notes/ci_profile.md gives each deck's time points, rejected points and device-loading share, the levers tried, and what sets the cost and the wall time. The chain decks take their clock from a digital oscillator straight into the sequencer's logic (doc/notes/chain_clock_digital.md), which cut the fpn run by 28%, and the heavy transient decks use the KLU solver. The fpn deck's step is capped at 0.5 ns since f9f2492 (doc/notes/chain_timestep_collapse.md), which adds to its share; the whole CI has not been run on that commit.
+The build, unit tests, make seq, the block configurations and the planted faults take the rest, a few core-minutes. doc/notes/ci_profile.md gives each deck's time points, rejected points and device-loading share, the levers tried, and what sets the cost and the wall time. The chain decks take their clock from a digital oscillator straight into the sequencer's logic (doc/notes/chain_clock_digital.md), which cut the fpn run by 28%, and the heavy transient decks use the KLU solver. The fpn deck's step is capped at 0.5 ns since f9f2492 (doc/notes/chain_timestep_collapse.md). Its 40 slow_cold runs then took 21,427 time points a run (16% rejected, 3.04 iterations a point) against 15,974 with the 1 ns cap, about a fifth more Newton iterations a run, so fpn's share grows by about 45 core-minutes; the whole CI has not yet been run to its end on that commit.
 
 | Target | What it does |
 |---|---|

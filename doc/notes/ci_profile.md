@@ -62,4 +62,6 @@ Outside this table CI also ran the build, the unit tests, make seq with its fpn 
 
 What sets the cost: the 120 fpn runs are 55% of it, each a 5.85 us transient of one extracted column, the extracted amplifier and thirteen gate drivers, 71% of it loading devices. The aim of 240 core-minutes is not reached: it would need the fpn runs under about 0.9 core-minutes each with every other bench as it is, against 1.9. What sets the wall time: the long single runs (power 19 minutes, read about 17 a corner, settle about 16, read_hot about 13, bright about 12) start only after the fpn samples of the rows listed before them, so the run ends with about 20 minutes in which fewer than 8 cores are busy.
 
-The fpn deck's step has since been capped at 0.5 ns (doc/notes/chain_timestep_collapse.md), which costs it more time points a run; that commit's whole CI was not run, and the fpn runs at each corner of it are recorded in README.md.
+The CI run of f314117 gave the same figures and 430.0 core-minutes of CPU in 76.9 minutes, but other runs shared the machine during its last half hour, so its run-minutes (531 in all, in README.md) overstate the long runs at its end.
+
+The fpn deck's step has since been capped at 0.5 ns (doc/notes/chain_timestep_collapse.md). `signoff sim signoff/midcol.toml fpn --corner slow_cold` on f9f2492 took 21,427 time points a run (18,091 accepted, 16% rejected) and 3.04 iterations a point, against 15,974 points (20% rejected) and 3.35 iterations a point with the 1 ns cap in the CI run of f314117: about 65,000 iterations a run against 53,500, a fifth more, or about 45 core-minutes more over the 120 fpn runs. Its own run-minutes (203.7 for 40 runs) were taken on a machine shared with the end of a CI run and do not measure it.
