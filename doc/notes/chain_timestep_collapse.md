@@ -27,3 +27,7 @@ benches/fpn.sp caps the step at 0.5 ns. The other chain decks keep 1 ns, since n
 ## Result, and what it showed
 
 `signoff sim signoff/midcol.toml fpn --corner slow_cold` on f9f2492 ran all 40 samples, sample 20 reading -13.112 mV, and gave a sigma of 0.406 mV. The same 39 samples that ran in the CI run of f314117 with the 1 ns cap differ from these by -0.97 to +1.17 mV, with a spread of 0.46 mV, while their sigma there was 0.460 mV. A single dark read through the chain therefore moves by up to a millivolt with the time step alone at slow_cold, far more than the 0.14 mV seen at typ on the schematic core (doc/notes/chain_clock_timestep.md), and the fpn figure at slow_cold carries that numerical spread on top of the mismatch. This is open: the fpn rows pass with either step, but their figure is not yet a clean measure of mismatch at slow_cold.
+
+## The cap does not fix it
+
+The CI run of 6c71342, which has the 0.5 ns cap, stopped another fpn run the same way: typ, sample 6, at 5.842 us, "Timestep too small; timestep = 6.25e-22", naming the branch of the idle columns' hold source (xidle.vhold). That is 9 ns after the sampling edge that the deck measures and 8 ns before its end. Sample 20 at slow_cold ran through in that run. Capping the step moved the collapse to another sample; it did not remove its cause. The cause is open. The fpn deck, run with signoff's start-up file (`set ngbehavior=hsa`), collapses its step at a driver edge in some mismatch samples, and a single dark read moves by up to 1 mV with the step, so the deck needs a closer look at its tolerances and at the stiff nodes of the drawn cells before CI can pass.
