@@ -32,10 +32,19 @@ option reltol=1e-4
 
 * Solve with KLU, which runs these decks about a fifth faster than Sparse 1.3
 option klu
+* Integrate with Gear's second-order method. The trapezoidal rule leaves a
+* numerical error on each floating pixel node that differs from sample to
+* sample by about 0.3 mV at slow_cold, as large as the mismatch that this
+* deck measures (doc/notes/chain_timestep_collapse.md).
+option method=gear
 save pd0 out_p out_n shs shr sample vdda
-* Cap the step at 0.5 ns. With 1 ns, one slow_cold mismatch sample collapsed
-* its step at a CMFB driver edge in the start (doc/notes/chain_timestep_collapse.md).
-tran 0.2n 5.85u 0 0.5n
+* Cap the step at 0.976 ns, a length that the 0.25 ns grid of the sequencer's
+* edges does not divide. With a 1 ns or 0.5 ns cap the solver coasts along that
+* grid and can land a few femtoseconds short of an edge; the forced step that
+* follows does not converge, and the run stops with 'Timestep too small'. From
+* any edge, twenty capped steps stay at least 10 ps from every later edge
+* (doc/notes/chain_timestep_collapse.md).
+tran 0.2n 5.85u 0 0.976n
 rusage all > rusage.txt
 
 * Take the dark output at the falling edge of sample in slot 0 of line 1

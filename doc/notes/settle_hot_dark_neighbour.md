@@ -30,8 +30,9 @@ Each is one settle run at slow_cold with `--at temp=85` (`signoff sim signoff/mi
 | all six cells extracted, digital bench clock | CMFB sharing at clocks 5-6, refresh from 8 | -0.719 | 190.6 | -0.130 |
 | all six cells extracted, digital bench clock | CMFB sharing at clocks 3-4, refresh from 6 | -0.799 | 192.9 | -0.213 |
 | all six cells extracted, digital bench clock | none | -0.731 | 191.1 | -0.132 |
+| all six cells extracted, digital bench clock | Gear integration and a 0.976 ns step cap, a check of the numerics only | -0.727 | 190.9 | -0.117 |
 
-The first five rows were run before the other cells were drawn; the rest on the drawn channel. The sine and digital bench clocks differ only in the chain decks' time steps (doc/notes/chain_clock_digital.md).
+The first five rows were run before the other cells were drawn; the rest on the drawn channel. The last row asks whether the error is numerical, since the fpn deck's dark read moves by tenths of a millivolt with the integration method (doc/notes/chain_timestep_collapse.md): it is not, within 0.004 mV. The sine and digital bench clocks differ only in the chain decks' time steps (doc/notes/chain_clock_digital.md).
 
 ## Status
 
