@@ -346,7 +346,9 @@ it.
        it by at most a sixth on the drawn channel, so the sequencer and the
        circuit keep their timing and sizes. With the pixel, load, clip and
        shifter drawn the read settles in about 190 ns at that crossing, but
-       the error is not halved (doc/notes/settle_hot_dark_neighbour.md).
+       the error is not halved; a run with Gear integration moved it by
+       0.004 mV, so it is not numerical
+       (doc/notes/settle_hot_dark_neighbour.md).
      - Project rows ``settling_after_dark_hot`` (settle bench at slow_cold
        with 85 C, at most 200 ns) and ``dark_neighbour_error_hot`` (the
        error at the sampling edge, at most 0.36 mV, half of 0.73 mV, unmet

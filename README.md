@@ -14,14 +14,14 @@ midcol is one column readout channel for the image sensor of a telescope guider,
 
 ## Results
 
-The figures below come from the CI runs of `make test` on clean clones of commits 888ce08 and f314117, on 8 cores with an empty HOME, which gave the same figures for every row that both measured (every chain deck is repeatable under signoff's start-up file). Both ended SIGNOFF PASS on the six block configurations and SIGNOFF FAIL on signoff/midcol.toml, because one fpn run (slow_cold, mismatch sample 20) stopped with a collapsed time step (doc/notes/chain_timestep_collapse.md). Commit f9f2492 caps the fpn deck's step at 0.5 ns, and `signoff sim signoff/midcol.toml fpn --corner slow_cold` on that commit ran all 40 samples. The fpn row's slow_cold figure comes from that run; its typ and fast_hot figures are the sigma of the 40 dark reads of each corner in the CI run of f314117 (1 ns step), computed from the runs' logs with the same sample statistic, since signoff reported no value for a row with a failed run. Individual dark reads moved by up to 1 mV between the 1 ns and 0.5 ns steps at slow_cold (doc/notes/chain_timestep_collapse.md), so the fpn figures carry numerical spread as well as mismatch. The whole CI was not run on f9f2492. "Extracted" means that all six drawn cells are their extractions (capacitance only), as each run's cells.spice says, although signoff's own tables label the rows of a configuration of kind models "schematic". The corners are those of signoff/midcol.limits.toml: typ (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C) and fast_hot (ff, 3.6 V, 85 C). doc/datasheet.md has the same rows, and `python3 benches/results_table.py build/signoff/midcol/spec/values.csv` prints the rows of any run.
+The figures below come from the CI run of `make test` on a clean clone of commit d9be9cb, on 8 cores with an empty HOME (60.9 minutes, 417.9 core-minutes). It ended SIGNOFF PASS on the six block configurations and SIGNOFF OPEN on signoff/midcol.toml, every failure being on signoff/pending. Every row but fpn gave the same figures as the earlier runs of 888ce08 and f314117, except model_dark, whose block run now reads the dark level with the fpn deck's new integration (below). One fpn run of 120 (slow_cold, mismatch sample 20) still stops with a collapsed time step, so signoff reports no fpn value; the fpn figures are the sigma of the dark reads in that run's logs with the row's own sample statistic, 40 samples at typ and fast_hot and the other 39 at slow_cold, and the row stands in signoff/pending as not measured at slow_cold (doc/notes/chain_timestep_collapse.md). The fpn deck integrates with Gear's method at a 0.976 ns step cap: a single dark read still moves by about 0.2 mV with the numerics (0.33 mV with the trapezoidal rule used before), and this adds to the sigma, which therefore bounds the mismatch from above rather than measuring it cleanly. "Extracted" means that all six drawn cells are their extractions (capacitance only), as each run's cells.spice says, although signoff's own tables label the rows of a configuration of kind models "schematic". The corners are those of signoff/midcol.limits.toml: typ (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C) and fast_hot (ff, 3.6 V, 85 C). doc/datasheet.md has the same rows, and `python3 benches/results_table.py build/signoff/midcol/spec/values.csv` prints the rows of any run.
 
 | Row | Limit | typ | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|
 | Ramp read (function) | pass | pass | pass | pass | extracted |
 | Gain, pixel node to output | 0.85 to 1.15 V/V | 1.044 | 1.046 | 1.037 | extracted |
 | INL over a 1.0 V swing | 1 %FS | 0.116 | 0.114 | 0.202 | extracted |
-| Fixed-pattern noise, sigma of 40 samples | 1.0 mV (stretch 0.5) | 0.333 | 0.406 | 0.373 | extracted |
+| Fixed-pattern noise, sigma of 40 samples (pending: not measured at slow_cold) | 1.0 mV (stretch 0.5) | 0.272 | 0.352 over 39 | 0.272 | extracted |
 | Settling after a dark and after a full-scale column | 200 ns | | 171.0, 166.8 | | extracted |
 | Settling after a dark column at 85 C (project row) | 200 ns | | 191.1 | | extracted |
 | Error left by a dark neighbour at 85 C (project row, unmet) | 0.36 mV | | 0.731 | | extracted |
@@ -31,7 +31,7 @@ The figures below come from the CI runs of `make test` on clean clones of commit
 | Start-up from a 0 V supply ramp | pass | pass | pass | pass | extracted |
 | Model gain against the transistor chain | 1 % | 0.031 | 0.192 | 0.222 | model, extracted block runs |
 | Model's own gain (project row) | 0.85 to 1.15 V/V | 1.040 | 1.043 | 1.034 | model, extracted block runs |
-| Model's dark output against the chain's (project row) | 1 mV | 0.042 | 0.009 | 0.431 | model, extracted block runs |
+| Model's dark output against the chain's (project row) | 1 mV | 0.134 | 0.522 | 0.237 | model, extracted block runs |
 | Longest integration within a 0.2 V dark drop (project row) | 33 lines | 512 | 512 | 47 | extracted pixel |
 | Hot read on a 0.2 V dark drop: gain, INL (at 3.6 V; at 3.0 V) | as above | | | 1.039, 0.137; 1.027, 0.426 | extracted |
 | Bright light at 3.0 V: lowest hold node, dark shift, bright margin | 0 V, 0.1 mV, 0 mV | | 0.070 V, 0.011 mV, 87.5 mV | 0.086 V, 0.008 mV, 148.7 mV | extracted |
@@ -45,7 +45,7 @@ The figures below come from the CI runs of `make test` on clean clones of commit
 | Sequencer slack, setup and hold, slow and fast Liberty, 5% derate | 0 ns | slow 3.155, 0.487; fast 7.132, 0.108 | | | logic, routed |
 | Sequencer routing, antenna, DRC, slew and cap violations | 0 | 0 | | | logic, routed |
 
-Every drawn cell's DRC is clean in both decks and its LVS matches. Of the five planted faults, four were caught; the CMFB sharing fault is no longer caught on the amplifier's extraction and stands in signoff/pending as a listed miss (doc/notes/fault_cmfb_share_extracted.md). signoff/pending, which `make test` prints, also holds the unmet row dark_neighbour_error_hot and the two parts of the specification's later work that are not built: column binning and the slope converter.
+Every drawn cell's DRC is clean in both decks and its LVS matches. Of the five planted faults, four were caught; the CMFB sharing fault is no longer caught on the amplifier's extraction and stands in signoff/pending as a listed miss (doc/notes/fault_cmfb_share_extracted.md). signoff/pending, which `make test` prints, also holds the unmet row dark_neighbour_error_hot, the fpn row (not measured at slow_cold, where one of its 40 runs stops; the stretch row fpn_stretch, which signoff prints as a note, is not measured there either) and the two parts of the specification's later work that are not built: column binning and the slope converter. The model's dark row rose from 0.009 to 0.522 mV at slow_cold because its block run reads the dark level with the fpn deck, now integrated with Gear's method, while the chain read that it is compared with keeps the trapezoidal rule, whose dark reads sit about 0.6 mV lower at slow_cold; the row is met, and reading both with one method is open.
 
 ### Extraction against schematic
 
@@ -70,21 +70,21 @@ To build everything from source, run the project's own tests and sign off both c
 
     make test
 
-`make test` is what CI runs (.ci/run). It builds and tests everything, then signs off signoff/midcol.toml on all cores and the six block configurations beside it on two more, and prints each log whole, then signoff/pending. .ci/run prints CI's CPU time, the sum of its children's user and system time, as its last line. On a clean clone of 888ce08 on 8 cores it took 60.0 minutes and 25,067 s of CPU (417.8 core-minutes), against an aim of 240 core-minutes that is not reached; f314117 took 76.9 minutes and 25,802 s of CPU (430.0 core-minutes), slowed by other runs beside it on the same machine. Every row of the specification runs at full count, fpn with its 40 mismatch samples at each corner. The run-minutes of each bench of signoff/midcol.toml in the last clean-clone run, of f314117 (benches/profile_runs.py on its build/signoff/midcol/spec; each run's wall time on its own core). Other runs of mine shared the machine during its last half hour, so the long single runs at the end (settle, read_hot, model, bright, power) read up to twice their own CPU, and the table sums to 531 against the 430 core-minutes of CPU that .ci/run printed; the run of 888ce08, alone on the machine, gave 411.8 in all, with fpn 225.2, read 50.0, settle 31.1, model 29.6, read_hot 25.3, bright 23.0 and power 19.2 (doc/notes/ci_profile.md).
+`make test` is what CI runs (.ci/run). It builds and tests everything, then signs off signoff/midcol.toml on all cores and the six block configurations beside it on two more, and prints each log whole, then signoff/pending. .ci/run prints CI's CPU time, the sum of its children's user and system time, as its last line. On a clean clone of d9be9cb on 8 cores, alone on the machine, it took 60.9 minutes and 25,074 s of CPU (417.9 core-minutes), against an aim of 240 core-minutes that is not reached; the earlier clean-clone runs of 888ce08 and f314117 took 417.8 and 430.0 core-minutes. Every row of the specification runs at full count, fpn with its 40 mismatch samples at each corner. The run-minutes of each bench of signoff/midcol.toml in the run of d9be9cb (benches/profile_runs.py on its build/signoff/midcol/spec; each run's wall time on its own core):
 
 | Bench | Runs | Run-minutes | Share |
 |---|---|---|---|
-| fpn | 120 | 230.3 | 43% |
-| settle | 2 | 60.6 | 11% |
-| read_hot | 2 | 54.8 | 10% |
-| read | 3 | 51.1 | 10% |
-| model | 3 | 48.5 | 9% |
-| bright | 2 | 43.6 | 8% |
-| power | 1 | 33.8 | 6% |
-| model_transfer, flow, noise, loop, startup, seq, leak | 17 | 8.4 | 2% |
-| total | | 531.0 | |
+| fpn | 120 | 233.9 | 57% |
+| read | 3 | 43.6 | 11% |
+| settle | 2 | 29.6 | 7% |
+| model | 3 | 28.9 | 7% |
+| read_hot | 2 | 25.9 | 6% |
+| bright | 2 | 23.8 | 6% |
+| power | 1 | 18.9 | 5% |
+| model_transfer, flow, noise, loop, startup, seq, leak | 17 | 6.8 | 2% |
+| total | | 411.4 | |
 
-The build, unit tests, make seq, the block configurations and the planted faults take the rest, a few core-minutes. doc/notes/ci_profile.md gives each deck's time points, rejected points and device-loading share, the levers tried, and what sets the cost and the wall time. The chain decks take their clock from a digital oscillator straight into the sequencer's logic (doc/notes/chain_clock_digital.md), which cut the fpn run by 28%, and the heavy transient decks use the KLU solver. The fpn deck's step is capped at 0.5 ns since f9f2492 (doc/notes/chain_timestep_collapse.md). Its 40 slow_cold runs then took 21,427 time points a run (16% rejected, 3.04 iterations a point) against 15,974 with the 1 ns cap, about a fifth more Newton iterations a run, so fpn's share grows by about 45 core-minutes; the whole CI has not yet been run to its end on that commit.
+The build, unit tests, make seq, the block configurations and the planted faults take the rest, a few core-minutes. doc/notes/ci_profile.md gives each deck's time points, rejected points and device-loading share, the levers tried, and what sets the cost and the wall time. The chain decks take their clock from a digital oscillator straight into the sequencer's logic (doc/notes/chain_clock_digital.md), which cut the fpn run by 28%, and the heavy transient decks use the KLU solver. The fpn deck integrates with Gear's method at a 0.976 ns step cap (doc/notes/chain_timestep_collapse.md); its runs took 20,537 time points (22% rejected, 3.21 iterations a point), about a quarter more Newton iterations than with the trapezoidal rule at 1 ns, which is why fpn's share is near that of the earlier 0.5 ns cap.
 
 | Target | What it does |
 |---|---|

@@ -64,4 +64,6 @@ What sets the cost: the 120 fpn runs are 55% of it, each a 5.85 us transient of 
 
 The CI run of f314117 gave the same figures and 430.0 core-minutes of CPU in 76.9 minutes, but other runs shared the machine during its last half hour, so its run-minutes (531 in all, in README.md) overstate the long runs at its end.
 
-The fpn deck's step has since been capped at 0.5 ns (doc/notes/chain_timestep_collapse.md). `signoff sim signoff/midcol.toml fpn --corner slow_cold` on f9f2492 took 21,427 time points a run (18,091 accepted, 16% rejected) and 3.04 iterations a point, against 15,974 points (20% rejected) and 3.35 iterations a point with the 1 ns cap in the CI run of f314117: about 65,000 iterations a run against 53,500, a fifth more, or about 45 core-minutes more over the 120 fpn runs. Its own run-minutes (203.7 for 40 runs) were taken on a machine shared with the end of a CI run and do not measure it.
+The fpn deck's step was then capped at 0.5 ns (f9f2492): 21,427 time points a run (16% rejected) and 3.04 iterations a point in `signoff sim signoff/midcol.toml fpn --corner slow_cold`, about 65,000 iterations a run against 53,500 with the 1 ns cap.
+
+Since d9be9cb the fpn deck integrates with Gear's method at a 0.976 ns cap (doc/notes/chain_timestep_collapse.md). The CI run of d9be9cb on a clean clone, alone on the machine, took 60.9 minutes and 25,074 s of CPU (417.9 core-minutes). benches/profile_runs.py on its build/signoff/midcol/spec gives 411.4 run-minutes: fpn 233.9 (120 runs, 20,537 time points a run, 22% rejected, 3.21 iterations a point, 71% loading devices), read 43.6, settle 29.6, model 28.9, read_hot 25.9, bright 23.8, power 18.9 and the rest 6.8. Gear's extra rejected points cost what the longer cap saves, so fpn costs about as much as with the 0.5 ns cap, and the whole CI as much as the run of 888ce08.
