@@ -40,8 +40,8 @@ option method=gear
 save pd0 out_p out_n shs shr sample vdda
 * Cap the step at 0.976 ns, a length that the 0.25 ns grid of the sequencer's
 * edges does not divide. With a 1 ns or 0.5 ns cap the solver coasts along that
-* grid and can land a few femtoseconds short of an edge; the forced step that
-* follows does not converge, and the run stops with 'Timestep too small'. From
+* grid and can land about a tenth of a picosecond short of an edge; the forced
+* step that follows does not converge, and the run stops with 'Timestep too small'. From
 * any edge, twenty capped steps stay at least 10 ps from every later edge
 * (doc/notes/chain_timestep_collapse.md).
 tran 0.2n 5.85u 0 0.976n

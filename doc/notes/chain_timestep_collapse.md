@@ -10,7 +10,7 @@ Each run below is the signoff run folder of a failing sample, copied and run wit
 
 - Every stop falls 1.0 ns after a clock edge (1.84125, 2.06125, 5.84125 us), where the sequencer's outputs change: d_cosim's output delay is 1 ns, and ngspice must place a time point on each output change.
 - Before each stop the solver was coasting at its step cap, along the 0.25 ns grid on which all the sequencer's edges lie, from a time point a few tens of femtoseconds off that grid. It came to rest 0.06 ps (sample 20), 0.07 ps (sample 33 below) and 0.11 ps (sample 6) short of the edge, and the forced step to the edge did not converge, nor any step cut from it. In one further run (a 0.4618 ns cap) the solver came 4.8 ps short, took the edge, and its next step of 42 fs did not converge.
-- A forced short step fails without any edge. A piecewise-linear source with corners 1 ps apart, added at a quiet time (3.5 us) to sample 6's deck with a 1 ns cap, stops the run at the first corner every time; corners 60 fs and 0.2 ps apart stop it too, 5 ps and 20 ps apart do not. The run stops in the same way without the start-up file, with Gear integration, with reltol 1e-3, vntol 1e-5, abstol 1e-11 or 1e-13, `option minbreak`, or 10 kOhm in series with the idle columns' hold source. It runs through with abstol 1e-9, which is far too loose (see below), or with the idle columns removed, or with only their followers removed, or with only their trickle sources removed. The channel cannot take a step of a picosecond or less at a quiet time, and the fifteen idle followers on their ideal hold source, biased by their trickle currents, are the first part to fail.
+- A forced short step fails without any edge. A piecewise-linear source with corners 1 ps apart, added at a quiet time (3.5 us) to sample 6's deck with a 1 ns cap, stops the run at the first corner every time; corners 60 fs and 0.2 ps apart stop it too, 5 ps and 20 ps apart do not. The run stops in the same way without the start-up file, with Gear integration, with reltol 1e-3, vntol 1e-5, abstol 1e-11 or 1e-13, `option minbreak`, or 10 kOhm in series with the idle columns' hold source. It runs through with abstol 1e-9, which is far too loose (see below), with the idle columns removed (tried at 1 ps only), or with only their followers removed (at 1 ps and at 60 fs); with only their trickle sources removed it runs through at 1 ps but still stops at 60 fs. The channel cannot take a step of a picosecond or less at a quiet time, and the fifteen idle followers on their ideal hold source, biased by their trickle currents, are the first part to fail.
 
 | Change to a failing sample's deck | Sample 20, slow_cold (1 ns cap) | Sample 6, typ (0.5 ns cap) |
 |---|---|---|
@@ -32,7 +32,7 @@ The fpn deck integrates with Gear's second-order method and caps its step at 0.9
 - Gear, because it carries less numerical error than the trapezoidal rule (next section), not because it stops less: with a 1 ns cap it stopped slow_cold sample 33.
 - 0.976 ns, because that length is not a multiple of the 0.25 ns grid: from a point on the grid, the first twenty capped steps end at least 10 ps from every grid point and no step ends on one before the 125th, so a solver that coasts from one edge towards the next arrives with a step of 10 ps or more, which the channel takes.
 
-Neither removes the cause. `signoff sim signoff/midcol.toml fpn` with these settings ran all 40 samples at typ (sigma 0.272 mV) and at fast_hot (0.272 mV), and 39 of 40 at slow_cold (0.352 mV): sample 20 stopped at 3.642 us, again 1 ns after a clock edge. The fpn and fpn_stretch rows therefore stand in signoff/pending as not measured at slow_cold, with these figures. The next step is the idle-column lump: with its followers removed, the channel takes forced steps of 1 ps and 60 fs at a quiet time; with them on an ideal hold source, on 10 kOhm, or on 30 kOhm or 100 kOhm with 15 pF, it does not, and the last two fail at other nodes (the logic supply's branch, a pixel follower's body), so the followers are where to look but are not shown to be the only part. The other chain decks keep the trapezoidal rule and a 1 ns cap: none of their runs has stopped in three CI runs, and each runs the same path every time; they carry the same exposure after any change to the channel.
+Neither removes the cause. `signoff sim signoff/midcol.toml fpn` with these settings ran all 40 samples at typ (sigma 0.272 mV) and at fast_hot (0.272 mV), and 39 of 40 at slow_cold (0.352 mV): sample 20 stopped at 3.642 us, again 1 ns after a clock edge. The fpn row therefore stands in signoff/pending as not measured at slow_cold, with these figures; the stretch row fpn_stretch, which signoff reports as a note and not as a failure, is not measured there either and is named in that row's reason. The next step is the idle-column lump: with its followers removed, the channel takes forced steps of 1 ps and 60 fs at a quiet time; with them on an ideal hold source, on 10 kOhm, or on 30 kOhm or 100 kOhm with 15 pF, it does not, and the last two fail at other nodes (the logic supply's branch, a pixel follower's body), so the followers are where to look but are not shown to be the only part. The other chain decks keep the trapezoidal rule and a 1 ns cap: none of their runs has stopped in the three clean-clone CI runs of 888ce08, f314117 and d9be9cb, and each runs the same path every time; they carry the same exposure after any change to the channel.
 
 ## The dark read carries numerical error
 
