@@ -2,7 +2,7 @@
 
 midcol is one column readout channel for the image sensor of a telescope guider, on SKY130. Sixteen columns of 3T photodiode pixels share one fully differential charge amplifier, so a 512 x 512 array uses 32 channels. Each column reads its pixel through a sample-and-hold and a p-type source-follower delta double sampling (DDS) stage. The crowbar switch shorts the reset and signal samples through the same pair of followers, so the followers' threshold spread cancels and you need no trim. A SystemVerilog sequencer at 1.8 V runs every switch through level-shifting gate drivers at the analog supply.
 
-A dark pixel reads about -14 mV at the differential output, a level common to every column, and the output rises by about 1 V for a 1.0 V pixel-node swing. The gain is referred to the pixel-node difference between the reset and signal sampling instants. In the fpn bench's dark reads on the extracted channel, from the CI run of `make test` on a clean clone of commit 10a00e7, the mean dark output is -14.2 mV at typ and at fast_hot over 40 mismatch samples and -12.4 mV at slow_cold over the 39 runs that ended (Results below), and every read lies between -15.2 and -11.6 mV. The channel's own part, the output less the gain times the pixel-node difference, is -10.4 to -11.1 mV in the mean at the three corners. It comes from the clip, which lowers every reset sample by 5 to 9 mV during SHR, and from the charge of the switches. The rest is the dark pixel's own node difference of about -2 to -3 mV between the two sampling instants, carried at the channel's gain. A dark frame removes this level, but the input range of the converter after the channel must include it.
+A dark pixel reads about -14 mV at the differential output, a level common to every column, and the output rises by about 1 V for a 1.0 V pixel-node swing. The gain is referred to the pixel-node difference between the reset and signal sampling instants. In the fpn bench's dark reads on the extracted channel, from the CI run of `make test` on a clean clone of commit 10a00e7, the mean dark output is -14.2 mV at typ and at fast_hot over 40 mismatch samples and -12.5 mV at slow_cold over the 39 runs that ended (Results below), and every read lies between -15.2 and -11.6 mV. The channel's own part, the output less the gain times the pixel-node difference, is -10.4 to -11.1 mV in the mean at the three corners. It comes from the clip, which lowers every reset sample by 5 to 9 mV during SHR, and from the charge of the switches. The rest is the dark pixel's own node difference of about -2 to -3 mV between the two sampling instants, carried at the channel's gain. A dark frame removes this level, but the input range of the converter after the channel must include it.
 
 ```
  pixel row, 512 rows            x16 columns                                 one per channel
